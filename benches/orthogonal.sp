@@ -1,0 +1,102 @@
+olesift orthogonal bench: filter code B against inputs B, C and A
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../circuits/olesift.spice
+
+.param vdd=1.8
+.param flo=433.92e6 tlo={1/flo} tck={tlo/2} tchip={4*tlo} tcode={16*tchip}
+.param vemf=63.25m
+.param ten={12*tck+0.25*tck}
+* en crossing to the first ph3 at typical, and the switch drivers' delay after it
+.param dph3=3.93n ddrive=0.21n
+.param tgrid={ten+dph3+ddrive}
+.param tdelay={tgrid-floor(tgrid/tcode)*tcode}
+.param usea=0 useb=1 usec=0
+
+* supply and pins, filter code b
+vsupply vdd 0 {vdd}
+vcs0 code_sel0 0 {vdd}
+vcs1 code_sel1 0 0
+vtest test_en 0 0
+vps0 path_sel0 0 0
+vps1 path_sel1 0 0
+
+vckp ckp_s 0 pulse(0 {vdd} 0 50p 50p {tck/2-50p} {tck})
+vckn ckn_s 0 pulse({vdd} 0 0 50p 50p {tck/2-50p} {tck})
+rckp ckp_s ckp 50
+rckn ckn_s ckn 50
+ven en_s 0 pwl(0 0 {ten-25p} 0 {ten+25p} {vdd})
+ren en_s en 50
+
+* codes a, b and c, one period each from the middle of the wrap-around edge
+vmoda moda 0 pwl(0 0 100p 1 {1*tchip-100p} 1 {1*tchip+100p} 1 {2*tchip-100p} 1 {2*tchip+100p} -1
++ {3*tchip-100p} -1 {3*tchip+100p} -1 {4*tchip-100p} -1 {4*tchip+100p} 1 {5*tchip-100p} 1
++ {5*tchip+100p} 1 {6*tchip-100p} 1 {6*tchip+100p} -1 {7*tchip-100p} -1 {7*tchip+100p} -1
++ {8*tchip-100p} -1 {8*tchip+100p} 1 {9*tchip-100p} 1 {9*tchip+100p} 1 {10*tchip-100p} 1
++ {10*tchip+100p} -1 {11*tchip-100p} -1 {11*tchip+100p} -1 {12*tchip-100p} -1 {12*tchip+100p} 1
++ {13*tchip-100p} 1 {13*tchip+100p} 1 {14*tchip-100p} 1 {14*tchip+100p} -1 {15*tchip-100p} -1
++ {15*tchip+100p} -1 {16*tchip-100p} -1 {16*tchip} 0) td={tdelay} r=0
+vmodb modb 0 pwl(0 1 100p 1 {1*tchip-100p} 1 {1*tchip+100p} -1 {2*tchip-100p} -1 {2*tchip+100p} 1
++ {3*tchip-100p} 1 {3*tchip+100p} -1 {4*tchip-100p} -1 {4*tchip+100p} -1 {5*tchip-100p} -1
++ {5*tchip+100p} 1 {6*tchip-100p} 1 {6*tchip+100p} -1 {7*tchip-100p} -1 {7*tchip+100p} 1
++ {8*tchip-100p} 1 {8*tchip+100p} 1 {9*tchip-100p} 1 {9*tchip+100p} -1 {10*tchip-100p} -1
++ {10*tchip+100p} 1 {11*tchip-100p} 1 {11*tchip+100p} -1 {12*tchip-100p} -1 {12*tchip+100p} -1
++ {13*tchip-100p} -1 {13*tchip+100p} 1 {14*tchip-100p} 1 {14*tchip+100p} -1 {15*tchip-100p} -1
++ {15*tchip+100p} 1 {16*tchip-100p} 1 {16*tchip} 1) td={tdelay} r=0
+vmodc modc 0 pwl(0 0 100p 1 {1*tchip-100p} 1 {1*tchip+100p} -1 {2*tchip-100p} -1 {2*tchip+100p} -1
++ {3*tchip-100p} -1 {3*tchip+100p} 1 {4*tchip-100p} 1 {4*tchip+100p} -1 {5*tchip-100p} -1
++ {5*tchip+100p} 1 {6*tchip-100p} 1 {6*tchip+100p} 1 {7*tchip-100p} 1 {7*tchip+100p} -1
++ {8*tchip-100p} -1 {8*tchip+100p} 1 {9*tchip-100p} 1 {9*tchip+100p} -1 {10*tchip-100p} -1
++ {10*tchip+100p} -1 {11*tchip-100p} -1 {11*tchip+100p} 1 {12*tchip-100p} 1 {12*tchip+100p} -1
++ {13*tchip-100p} -1 {13*tchip+100p} 1 {14*tchip-100p} 1 {14*tchip+100p} 1 {15*tchip-100p} 1
++ {15*tchip+100p} -1 {16*tchip-100p} -1 {16*tchip} 0) td={tdelay} r=0
+
+bemf emf 0 v={vemf}*(usea*v(moda)+useb*v(modb)+usec*v(modc))*sin(2*pi*flo*(time-tgrid))
+rsource emf rf 50
+rsourcet emf rft 50
+
+crx rf 0 1p
+crxs rf rxs 100p
+rrx rxs 0 50
+crxt rft 0 1p
+crxst rft rxst 100p
+rrxt rxst 0 50
+
+cpad tout 0 2p
+ctester tout 0 30p
+rtester tout 0 1meg
+
+xdut rf ckp ckn en code_sel0 code_sel1 test_en path_sel0 path_sel1 tout vdd 0 olesift
+
+.options klu
+.meas tran p_flo param='flo'
+.meas tran p_tgrid param='tgrid'
+.meas tran p_vdd param='vdd'
+
+.control
+set num_threads=1
+save v(rf) v(rft) i(vsupply) v(xdut.ph1_b) v(xdut.ph2_b) v(xdut.ph3_b) v(xdut.ph4_b)
++ v(xdut.xbridge.xp1.ga) v(xdut.xbridge.xp1.gb) v(xdut.xbridge.xp1.gpa) v(xdut.xbridge.xp1.gpb)
++ v(xdut.xbridge.xp2.ga) v(xdut.xbridge.xp2.gb) v(xdut.xbridge.xp2.gpa) v(xdut.xbridge.xp2.gpb)
++ v(xdut.xbridge.xp3.ga) v(xdut.xbridge.xp3.gb) v(xdut.xbridge.xp3.gpa) v(xdut.xbridge.xp3.gpb)
++ v(xdut.xbridge.xp4.ga) v(xdut.xbridge.xp4.gb) v(xdut.xbridge.xp4.gpa) v(xdut.xbridge.xp4.gpb)
+tran 5p 450n 0 25p
+wrdata orthogonal_b.txt v(rf) v(rft) i(vsupply)
+wrdata orthogonal_gates.txt v(xdut.xbridge.xp1.ga) v(xdut.xbridge.xp1.gb) v(xdut.xbridge.xp1.gpa) v(xdut.xbridge.xp1.gpb)
++ v(xdut.xbridge.xp2.ga) v(xdut.xbridge.xp2.gb) v(xdut.xbridge.xp2.gpa) v(xdut.xbridge.xp2.gpb)
++ v(xdut.xbridge.xp3.ga) v(xdut.xbridge.xp3.gb) v(xdut.xbridge.xp3.gpa) v(xdut.xbridge.xp3.gpb)
++ v(xdut.xbridge.xp4.ga) v(xdut.xbridge.xp4.gb) v(xdut.xbridge.xp4.gpa) v(xdut.xbridge.xp4.gpb)
+alterparam useb=0
+alterparam usec=1
+reset
+save v(rf) v(rft)
+tran 5p 300n 0 25p
+wrdata orthogonal_c.txt v(rf) v(rft)
+alterparam usec=0
+alterparam usea=1
+reset
+save v(rf) v(rft)
+tran 5p 300n 0 25p
+wrdata orthogonal_a.txt v(rf) v(rft)
+.endc
+.end

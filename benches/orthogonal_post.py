@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Figures of benches/orthogonal.sp from the files its run left in $SIGNOFF_DIR (or the folder given)."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rfmeasure as rf  # noqa: E402
+
+
+def parameters(log):
+    found = {name: float(value) for name, value in re.findall(r"(?m)^p_(\w+)\s*=\s*([-+0-9.eE]+)", log)}
+    if missing := {"flo", "tgrid", "vdd"} - set(found):
+        raise rf.MeasureError(f"the run printed no {', '.join(sorted(missing))}")
+    return found
+
+
+def last_period_loss(waves, grid, f_lo):
+    period = rf.CODE_CHIPS * rf.CHIP_CYCLES / f_lo
+    start = grid + int((waves["rf"][0][-1] - grid) / period - 1) * period
+    return rf.loss_db(rf.band_power(*waves["thru"], start, f_lo), rf.band_power(*waves["rf"], start, f_lo)), start
+
+
+def switch_margins(gates, vdd, after):
+    """Least time by which a plate make precedes the next rf switch turn-on, and a break follows the last turn-off."""
+    make, brake = [], []
+    for path in range(1, 5):
+        time, rf_a = gates[f"ga{path}"]
+        rf_gate = np.maximum(rf_a, gates[f"gb{path}"][1])
+        rf_on = rf.crossings(time, rf_gate, vdd / 2, rising=True)
+        rf_off = rf.crossings(time, rf_gate, vdd / 2, rising=False)
+        for plate in ("gpa", "gpb"):
+            value = gates[f"{plate}{path}"][1]
+            for edge in rf.crossings(time, value, vdd / 2, rising=True):
+                later = rf_on[rf_on > edge]
+                if edge > after and len(later):
+                    make.append(later[0] - edge)
+            for edge in rf.crossings(time, value, vdd / 2, rising=False):
+                earlier = rf_off[rf_off < edge]
+                if edge > after and len(earlier):
+                    brake.append(edge - earlier[-1])
+    if not make or not brake:
+        raise rf.MeasureError("no plate-switch swap was seen")
+    return min(make), min(brake), len(make)
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    try:
+        values = parameters((folder / "run.log").read_text())
+        f_lo, grid, vdd = values["flo"], values["tgrid"], values["vdd"]
+        matched = rf.read_waveforms(folder / "orthogonal_b.txt", ["rf", "thru", "supply"])
+        losses = {"B": last_period_loss(matched, grid, f_lo)[0]}
+        for name in ("C", "A"):
+            waves = rf.read_waveforms(folder / f"orthogonal_{name.lower()}.txt", ["rf", "thru"])
+            losses[name] = last_period_loss(waves, grid, f_lo)[0]
+        rejection, worst = rf.worst_rejection_db({name: rf.rejection_db(losses[name], losses["B"]) for name in ("C", "A")})
+
+        # supply power over the last code period of the matched run
+        _, start = last_period_loss(matched, grid, f_lo)
+        time, current = matched["supply"]
+        window = (time >= start) & (time < start + rf.CODE_CHIPS * rf.CHIP_CYCLES / f_lo)
+        power = -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]) * vdd
+
+        names = [f"{gate}{path}" for path in range(1, 5) for gate in ("ga", "gb", "gpa", "gpb")]
+        gates = rf.read_waveforms(folder / "orthogonal_gates.txt", names)
+        make, brake, swaps = switch_margins(gates, vdd, grid)
+    except (rf.MeasureError, OSError, KeyError) as error:
+        print(f"orthogonal post failed: {error}", file=sys.stderr)
+        return 1
+    print(f"rejection_db = {rejection:.4f}")
+    print(f"rejection_c_db = {rf.rejection_db(losses['C'], losses['B']):.4f}")
+    print(f"rejection_a_db = {rf.rejection_db(losses['A'], losses['B']):.4f}")
+    print(f"matched_loss_db = {losses['B']:.4f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"make_margin_ps = {make * 1e12:.1f}")
+    print(f"break_margin_ps = {brake * 1e12:.1f}")
+    print(f"plate_swaps = {swaps}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

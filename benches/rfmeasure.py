@@ -1,0 +1,130 @@
+"""RF figures of the filter from transient waveforms: band power, losses, per-chip envelope and wake time."""
+
+import numpy as np
+
+CHIP_CYCLES = 4
+CODE_CHIPS = 16
+
+
+class MeasureError(Exception):
+    """The waveform cannot give the figure: missing, too short, garbled or not settled."""
+
+
+def read_waveforms(path, names):
+    """Columns of an ngspice wrdata file, as {name: (time, value)}; every vector must be there and finite."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: expected {2 * len(names)} columns of {len(names)} vectors, got shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds values that are not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: (data[:, 2 * index], data[:, 2 * index + 1]) for index, name in enumerate(names)}
+
+
+def _window(time, value, start, stop, points):
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    grid = start + (stop - start) * np.arange(points) / points
+    return grid, np.interp(grid, time, value)
+
+
+def band_power(time, value, start, f_lo, points=4096):
+    """Power of v in f_lo +- f_lo/4, from the DFT over one whole code period that starts at start."""
+    period = CHIP_CYCLES * CODE_CHIPS / f_lo
+    grid, samples = _window(time, value, start, start + period, points)
+    spectrum = np.fft.rfft(samples) / points
+    frequency = np.fft.rfftfreq(points, grid[1] - grid[0])
+    band = (frequency >= 0.75 * f_lo) & (frequency <= 1.25 * f_lo)
+    # one-sided power of a real signal, so each bin but DC counts twice
+    return float(2 * np.sum(np.abs(spectrum[band]) ** 2))
+
+
+def loss_db(thru_power, dut_power):
+    if thru_power <= 0 or dut_power <= 0:
+        raise MeasureError(f"band power must be positive (thru {thru_power:g}, device {dut_power:g})")
+    return 10 * np.log10(thru_power / dut_power)
+
+
+def rejection_db(other_loss_db, matched_loss_db):
+    """A rejection is the loss of CW or of another code less the matched code's loss."""
+    return other_loss_db - matched_loss_db
+
+
+def worst_rejection_db(rejections):
+    """The least of the rejections of every input, as {name: dB}; the name of the worst comes with it."""
+    if not rejections:
+        raise MeasureError("no rejection to pick from")
+    name = min(rejections, key=rejections.get)
+    return rejections[name], name
+
+
+def chip_amplitudes(time, value, first_chip, count, f_lo, points=64):
+    """Amplitude at f_lo over each whole chip from first_chip on, by a one-bin DFT."""
+    chip = CHIP_CYCLES / f_lo
+    amplitudes = []
+    for index in range(count):
+        start = first_chip + index * chip
+        grid, samples = _window(time, value, start, start + chip, points)
+        amplitudes.append(2 * abs(np.mean(samples * np.exp(-2j * np.pi * f_lo * grid))))
+    return np.array(amplitudes)
+
+
+def envelope_db(dut, thru, first_chip, count, f_lo):
+    """Per-chip amplitude of the device against the thru, in dB, so the stimulus' own chip edges cancel."""
+    device = chip_amplitudes(*dut, first_chip, count, f_lo)
+    reference = chip_amplitudes(*thru, first_chip, count, f_lo)
+    if np.any(reference <= 0) or np.any(device <= 0):
+        raise MeasureError("a chip has no signal")
+    return 20 * np.log10(device / reference)
+
+
+def settled_mean_db(envelope, tolerance_db=0.1):
+    """Mean envelope over the last code period, which must agree with the period before within the tolerance."""
+    if len(envelope) < 2 * CODE_CHIPS:
+        raise MeasureError(f"the envelope holds {len(envelope)} chips, fewer than two code periods")
+    last = float(np.mean(envelope[-CODE_CHIPS:]))
+    before = float(np.mean(envelope[-2 * CODE_CHIPS:-CODE_CHIPS]))
+    if abs(last - before) > tolerance_db:
+        raise MeasureError(f"not settled: the last two code periods differ by {last - before:.3f} dB")
+    return last
+
+
+def wake_time(envelope, first_chip, enable_time, f_lo, window_db=1.0):
+    """Time from enable to the end of the first chip after which every chip stays within window_db of the settled mean."""
+    settled = settled_mean_db(envelope)
+    outside = np.nonzero(np.abs(envelope - settled) > window_db)[0]
+    chip = CHIP_CYCLES / f_lo
+    # the chip that ends the wake is the last one outside the window, or the first one if none is
+    last_outside = int(outside[-1]) + 1 if len(outside) else 0
+    if last_outside >= len(envelope) - CODE_CHIPS:
+        raise MeasureError("the envelope leaves the 1 dB window within the settled period")
+    end = first_chip + (last_outside + 1) * chip if len(outside) else first_chip + chip
+    if end <= enable_time:
+        raise MeasureError("the first chip ends before enable")
+    return end - enable_time
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level, linearly interpolated."""
+    above = value > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    return time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+
+def first_edge_after(time, value, level, after, rising=True):
+    edges = crossings(time, value, level, rising)
+    edges = edges[edges > after]
+    if not len(edges):
+        raise MeasureError(f"no {'rising' if rising else 'falling'} edge through {level:g} after {after:.4g} s")
+    return float(edges[0])
+
+
+def grid_error(edge, grid_start, period):
+    """Distance of an edge from the nearest point of a grid, with its sign (late is positive)."""
+    offset = (edge - grid_start) / period
+    return (offset - round(offset)) * period

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The architecture was reviewed before design work by reviewers who had only the specification and the plan. Each finding below came with a failing case worked by hand or with an idealized model. The plan was fixed as stated, no limit was eased, and every serious finding is covered by a test or a bench run in this project. Rows R14 and R15 came from a second reading of the plan and were checked the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The code pin was parity(row AND chip), which is 0 at chip 0, so in test mode every plate a was grounded and read 0 mV against 200 mV.
+     - serious
+     - The code pin is 1 for a +1 chip in the RTL, the bridge and the model's vectors.
+     - testmode bench (read_error_mv at every corner and sample); the logic bench case that test_en gives code 1 for every code_sel comes with the logic bench, still pending.
+   * - R2
+     - An en synchronizer on the raw clock draws about 45 uA at ff_hot, and one behind the en gate never sees en fall, so nothing is reset before the next wake.
+     - serious
+     - The receiver is gated by en, the synchronizer runs on the gated clock and is cleared asynchronously while en is low.
+     - powerdown bench (runs first, then drops en with the clock running); rf bench, which wakes twice and measures the second wake.
+   * - R3
+     - Reset flop, xor and mux in the code path took 1.0 to 1.8 ns at the slow corner against 1.11 ns, so every chip started one LO cycle late.
+     - serious
+     - One code flip-flop drives the code pin and the bridge retimes it one LO cycle later on ph3.
+     - rf and orthogonal benches at ss_cold and ss_hot; flow_setup_slack with an output delay on code comes with the flow, still pending.
+   * - R4
+     - Path 1's latch was transparent during the ph3 that clocked the retime flop, and the plate swaps had 0.5 ns at ss.
+     - serious
+     - One code flip-flop per path on the rise of ph(i+1), fed from the retime flop, so each swap has three quarters of a cycle.
+     - orthogonal bench prints make_margin_ps and break_margin_ps (least time by which a plate make precedes the next rf switch turn-on and a break follows the last turn-off) at every corner.
+   * - R5
+     - The divider's reset release raced the ckp half period, so the LO grid moved by one ckp period between corners.
+     - serious
+     - The divider leaves reset while its clock is stopped, and a glitch-free latch gate starts the clock a full period later.
+     - rf bench, which fails when the first ph1 after the wake is more than 50 ps off the stimulus grid.
+   * - R6
+     - The settled reference of the wake time was the last code period of a short run, so a slow circuit set its own reference.
+     - serious
+     - The matched run is long enough to settle, and it fails unless its last two code periods agree within 0.1 dB.
+     - tests/test_rfmeasure.py, test_wake_fails_on_an_envelope_that_settles_too_slowly.
+   * - R7
+     - A raw band-power ratio counted the share of the BPSK spectrum outside the band, 0.5 to 0.7 dB.
+     - serious for the figure
+     - Each loss is taken against its own thru and a rejection is a difference of losses.
+     - tests/test_rfmeasure.py (known CW and BPSK attenuations, worst picked in both orders).
+   * - R8
+     - The plan's own CPU count already reached 28 minutes before faults, powerdown and extraction.
+     - serious
+     - The model shares the rf run, CW and orthogonal runs are short, the bridge is extracted with merged fingers, faults aim at short benches.
+     - README table of CPU time per bench and of the whole CI run.
+   * - R9
+     - With 0.3 ohm on each plate wire the worst corner reached 10.2 dB against the 10.5 dB budget.
+     - budget
+     - The whole series path is budgeted, 5.0 ohm at tt and 6.3 ohm at the worst corner.
+     - rf bench at ss_hot with the plate wiring as estimated loads in circuits/olesift.spice.
+   * - R10
+     - The plate-switch power line contradicted the split, and crowbar current was missing.
+     - budget
+     - The power table was redone with a crowbar line.
+     - power row at tt (orthogonal bench).
+   * - R11
+     - A long-channel pfet_01v8 input pair reaches a VT of about 1.18 V at -40 C and leaves the tail in triode at 0.2 V.
+     - serious
+     - A pfet_01v8_lvt pair with its well on the common source.
+     - stability bench prints headroom_out_mv and headroom_tail_mv at every corner; test_reading with its mismatch samples.
+   * - R12
+     - The slow corners carry the high MIM value, which hides about 0.2 dB of rejection.
+     - minor
+     - The model records rejection at ss_hot with the low MIM value.
+     - a model figure in the datasheet, which comes with the model (pending).
+   * - R13
+     - With one level on rf every plate reads the same, so a swapped or stuck select passes.
+     - serious
+     - The bench also steps the rf level with the phases so each plate settles at its own level.
+     - testmode bench (step levels 40 mV apart, read_error_mv takes both parts).
+   * - R14
+     - The bridge's own rf trunk, finger straps and ground return had no resistance in the budget, and a drawn bridge extracted for capacitance only counts them as 0 ohm. About 0.5 ohm costs 0.5 dB at ss_hot.
+     - serious
+     - circuits/olesift.spice carries the rf trunk and the bridge's ground return as resistors (0.1 ohm each) beside the plate wiring, inside the 6.3 ohm budget. When the bridge is drawn, these resistors are recomputed from the drawn metal and stay in the top netlist, since the extraction is for capacitance only.
+     - rf bench at every corner; the extracted cw_rejection row once the bridge is drawn.
+   * - R15
+     - Power-down current read 200 to 300 ns after en falls still includes the charge held on the switched driver rail, so the header sees little voltage and its leakage reads low.
+     - serious
+     - The powerdown bench also takes a DC operating point with en low and the clocks static, and reports the larger of the two.
+     - powerdown bench (idd_tran_ua, idd_dc_ua, idd_ua).

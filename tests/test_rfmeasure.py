@@ -1,0 +1,160 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import rfmeasure as rf  # noqa: E402
+
+F_LO = 433.92e6
+CHIP = 4 / F_LO
+PERIOD = 16 * CHIP
+STEP = 10e-12
+CODE_A = [1 - 2 * (bin(2 & n).count("1") % 2) for n in range(16)]
+
+
+def carrier(time, amplitude=0.05):
+    return amplitude * np.sin(2 * np.pi * F_LO * time)
+
+
+def bpsk(time, code, amplitude=0.05, start=0.0):
+    chip = np.floor((time - start) / CHIP).astype(int) % 16
+    return amplitude * np.array(code)[chip] * np.sin(2 * np.pi * F_LO * time)
+
+
+def time_axis(length):
+    return np.arange(0, length, STEP)
+
+
+def test_cw_through_half_amplitude_loses_6_db():
+    time = time_axis(2 * PERIOD + CHIP)
+    thru = rf.band_power(time, carrier(time), PERIOD, F_LO)
+    device = rf.band_power(time, carrier(time) / 2, PERIOD, F_LO)
+    assert rf.loss_db(thru, device) == pytest.approx(6.02, abs=0.02)
+
+
+def test_bpsk_through_quarter_amplitude_loses_12_db():
+    time = time_axis(2 * PERIOD + CHIP)
+    wave = bpsk(time, CODE_A)
+    thru = rf.band_power(time, wave, PERIOD, F_LO)
+    device = rf.band_power(time, wave / 4, PERIOD, F_LO)
+    assert rf.loss_db(thru, device) == pytest.approx(12.04, abs=0.02)
+
+
+def test_band_power_of_a_carrier_is_its_mean_square():
+    time = time_axis(2 * PERIOD + CHIP)
+    assert rf.band_power(time, carrier(time, 0.1), 0.5 * PERIOD, F_LO) == pytest.approx(0.1 ** 2 / 2, rel=0.01)
+
+
+def test_band_power_leaves_out_a_tone_outside_the_band():
+    time = time_axis(2 * PERIOD + CHIP)
+    outside = 0.1 * np.sin(2 * np.pi * 2 * F_LO * time)
+    assert rf.band_power(time, carrier(time) + outside, PERIOD, F_LO) == pytest.approx(0.05 ** 2 / 2, rel=0.01)
+
+
+def test_rejection_is_other_loss_less_matched_loss():
+    # cw attenuated by 5, matched by 1.25: 13.98 dB against 1.94 dB
+    time = time_axis(2 * PERIOD + CHIP)
+    cw_thru = rf.band_power(time, carrier(time), PERIOD, F_LO)
+    cw_device = rf.band_power(time, carrier(time) / 5, PERIOD, F_LO)
+    matched = bpsk(time, CODE_A)
+    matched_thru = rf.band_power(time, matched, PERIOD, F_LO)
+    matched_device = rf.band_power(time, matched / 1.25, PERIOD, F_LO)
+    rejection = rf.rejection_db(rf.loss_db(cw_thru, cw_device), rf.loss_db(matched_thru, matched_device))
+    assert rejection == pytest.approx(12.04, abs=0.03)
+
+
+@pytest.mark.parametrize("rejections", [{"A": 12.0, "C": 10.5}, {"C": 10.5, "A": 12.0}])
+def test_worst_rejection_is_the_least_in_either_order(rejections):
+    assert rf.worst_rejection_db(rejections) == (10.5, "C")
+
+
+def test_worst_rejection_of_nothing_fails():
+    with pytest.raises(rf.MeasureError):
+        rf.worst_rejection_db({})
+
+
+def settling(time, tau, start, settled=0.5):
+    gain = np.where(time < start, 1.0, settled + (1 - settled) * np.exp(-(time - start) / tau))
+    return gain
+
+
+def test_wake_time_of_a_known_settling():
+    # gain falls from 1 to 0.5 with tau 20 ns; 1 dB above 0.5 is 0.561, reached at 20 ns * ln(0.5/0.061) = 42 ns
+    start = 10 * CHIP
+    time = time_axis(start + 6 * PERIOD)
+    thru = bpsk(time, CODE_A)
+    device = thru * settling(time, 20e-9, start)
+    envelope = rf.envelope_db((time, device), (time, thru), start, int(5 * 16), F_LO)
+    wake = rf.wake_time(envelope, start, start, F_LO)
+    assert 42e-9 < wake < 42e-9 + 2 * CHIP + 1e-12
+
+
+def test_wake_fails_on_an_envelope_that_settles_too_slowly():
+    start = 10 * CHIP
+    time = time_axis(start + 3 * PERIOD)
+    thru = bpsk(time, CODE_A)
+    device = thru * settling(time, 230e-9, start)
+    envelope = rf.envelope_db((time, device), (time, thru), start, 2 * 16, F_LO)
+    with pytest.raises(rf.MeasureError, match="not settled"):
+        rf.wake_time(envelope, start, start, F_LO)
+
+
+def test_envelope_of_half_amplitude_is_minus_6_db():
+    time = time_axis(PERIOD + CHIP)
+    thru = bpsk(time, CODE_A)
+    envelope = rf.envelope_db((time, thru / 2), (time, thru), 0.0, 16, F_LO)
+    assert np.allclose(envelope, -6.02, atol=0.05)
+
+
+def test_crossings_tell_rising_from_falling():
+    time = np.linspace(0, 10e-9, 10001)
+    pulse = np.where((time > 2e-9) & (time < 5e-9), 1.8, 0.0)
+    assert rf.first_edge_after(time, pulse, 0.9, 0, rising=True) == pytest.approx(2e-9, abs=2e-12)
+    assert rf.first_edge_after(time, pulse, 0.9, 0, rising=False) == pytest.approx(5e-9, abs=2e-12)
+    with pytest.raises(rf.MeasureError):
+        rf.first_edge_after(time, pulse, 0.9, 6e-9, rising=True)
+
+
+@pytest.mark.parametrize("offset", [30e-12, -30e-12])
+def test_grid_error_keeps_its_sign(offset):
+    period = 1 / F_LO
+    assert rf.grid_error(5e-9 + 7 * period + offset, 5e-9, period) == pytest.approx(offset, abs=1e-15)
+
+
+def test_grid_error_sees_a_slip_of_half_a_period():
+    period = 1 / F_LO
+    assert abs(rf.grid_error(5e-9 + 3.5 * period, 5e-9, period)) == pytest.approx(period / 2, abs=1e-15)
+
+
+def test_window_outside_the_run_fails():
+    time = time_axis(PERIOD / 2)
+    with pytest.raises(rf.MeasureError, match="outside"):
+        rf.band_power(time, carrier(time), 0.0, F_LO)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(rf.MeasureError):
+        rf.read_waveforms(tmp_path / "absent.txt", ["rf"])
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("0 1 0 2\n1e-9 x 1e-9 3\n")
+    with pytest.raises(rf.MeasureError):
+        rf.read_waveforms(path, ["rf", "thru"])
+
+
+def test_wrong_column_count_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("0 1 0 2\n1e-9 1 1e-9 3\n")
+    with pytest.raises(rf.MeasureError, match="columns"):
+        rf.read_waveforms(path, ["rf", "thru", "en"])
+
+
+def test_non_finite_value_fails(tmp_path):
+    path = tmp_path / "nan.txt"
+    path.write_text("0 1 0 2\n1e-9 nan 1e-9 3\n")
+    with pytest.raises(rf.MeasureError, match="finite"):
+        rf.read_waveforms(path, ["rf", "thru"])

@@ -1,0 +1,56 @@
+# Design notes
+
+Failures met while building the circuit, each with its cause and fix. Figures are from schematic runs at the corner named.
+
+## Switch time constant and the power split
+
+The sizing tables (sizing/tables/switch.csv, written by sizing/device_tables.py) give the figures that set the bridge.
+
+| corner | device | Ron·W (Ω·µm) | Cgg on (fF/µm) | Ron·Cg (ps) |
+|---|---|---|---|---|
+| tt | nfet_01v8_lvt | 723 | 0.98 | 0.71 |
+| ss_hot | nfet_01v8_lvt | 1000 | 0.97 | 0.97 |
+| tt | nfet_01v8 | 761 | 1.02 | 0.78 |
+| ss_hot | nfet_01v8 | 1017 | 1.02 | 1.03 |
+
+The RF switches are 300 µm of nfet_01v8_lvt (2.4 Ω at tt, 3.3 Ω at ss_hot) and the plate switches 900 µm (0.8 Ω and 1.1 Ω). The plan's split R_rf/R_plate ≈ 2.3 assumed that plate power is worth minimizing, but at 12 swaps in 64 cycles one 0.9 pF plate gate costs only about 0.05 mW per path at tt, so the plate switches were made three times the RF switches and the resistance moved into the RF side stays the same. The power split then becomes RF switches and their drivers about 3.7 mW (one 0.3 pF gate and its 70 µm driver per path and LO cycle, with crowbar), plate switches and drivers about 0.2 mW, against the plan's 3.8 mW and 1.7 mW.
+
+## RF switch gates overlapped by 35 ps
+
+The first bridge ran from ideal phases that met at VDD/2. Its driver chain (NAND, three inverters) gave a slower trailing edge than leading edge, so each RF gate pulse was 610 ps wide against a 576 ps phase. Adjacent paths then conducted together for 35 ps at VDD/2 and 80 ps at 0.5 V, shared charge, and the matched insertion loss read 4.8 dB (bridge and capbank alone, tt). The chain was skewed so that its trailing edge is faster (NAND pull-up and second inverter's PMOS widened, first and last inverters' NMOS favoured), which leaves a 30 ps gap at VDD/2 and under 6 ps of overlap at 0.5 V. The loss fell to 2.4 dB and the CW rejection rose to 13.8 dB in the same run.
+
+## Switched driver rail drooped 100 mV
+
+With a 240 µm header and 20 pF on the switched rail, the rail fell to 1.70 V at each RF edge at tt. The header was doubled to 480 µm of pfet_01v8_hvt and the rail capacitor to 40 pF.
+
+## testbuf input pair left saturation at ff_hot
+
+At ff_hot the lvt PMOS threshold falls to 0.26 V while the lvt NMOS mirror's stays at 0.36 V, so the pair had 0.15 V across it against a 0.17 V saturation voltage and the loop gain fell to 44.6 dB. Two 0.7 µA sources into about 155 kΩ of res_high_po now hold the pair's drains about 0.12 V below the mirror gates, and the loop gain is 63 dB at ff_hot.
+
+## testbuf offset budget missed with a 13 µm² pair
+
+In the kit's mismatch models the pfet_01v8_lvt pair matches at about 12.8 mV·µm, not the 8.3 mV·µm the budget assumed, so a 13 µm² pair gave σ = 3.5 mV and 10.6 mV at 3σ from the pair alone. The pair was enlarged to 43 µm² per device and the mirror to 220 µm², which gives |mean| + 3σ = 7.6 mV in an 80-sample hand run at tt (tt_mm models, fixed seeds).
+
+## clockgen phases overlapped by 30 ps
+
+The first clockgen sizing made each phase 31 ps wider than T/4, because the output gate's pull-up through one 1.5 µm PMOS was slower than its two-device pull-down. A 4.5 µm pull-up and a larger output inverter fixed it.
+
+## clockgen gap moved with temperature
+
+The gap went from -4.7 ps at ss_cold to +10.5 ps at ss_hot, because only the rising-edge path had stacked NMOS, and a stack speeds up more at cold than a single device. The static stacked devices were widened to 6 µm and tie-high NMOS were added under the clock and phase inverters, so every edge passes one stack, and the swing is now about 8 ps.
+
+## clockgen power-down current was 2.0 µA at ff_hot
+
+Off PMOS at L = 0.15 µm leak 45 nA/µm at ff_hot, and the phase inverters alone had 32 µm of them. Slow devices became hvt and the clock and phase inverters moved to L = 0.18 µm (2.3 nA/µm), which gives 0.018 µA. hvt in the phase path was tried and dropped, since the ff_hot gap grew to 31 ps.
+
+## lo_clk rose 109 ps after ph3
+
+Taken from the divider latch, lo_clk lagged ph3 by 109 ps. A set/reset latch set by ph3 and cleared by ph1 now gives 25 ps, and its hold device was resized to bring the duty from 56% to 52%.
+
+## clockgen power at the limit
+
+The synchronizer and clock-gate latches were clocked at 2fLO all the time, which brought clockgen to 0.795 mW at tt. The receivers that clock them now stop once the enable is set, which saves about 0.07 mW.
+
+## The second wake was off the LO grid by 495 ps
+
+The first rf bench raised en again exactly 200 ns after its first rise. That is not a whole number of ckp periods, so en no longer changed midway between ckp edges, the sampling edge moved, and the first ph1 came 495 ps away from the stimulus grid. The bench check caught it. The sleep and the second wake are now placed a whole number of ckp periods after the first rise (87 and 174 periods).
