@@ -15,7 +15,7 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv rtl/synth.tcl rtl/netlist.py
 tables:
 	$(PYTHON) sizing/device_tables.py
 
-test:
+test: sequencer
 	$(PYTHON) -m pytest -q tests
 
 # the rf bench at the typical corner, printing its figures

@@ -35,17 +35,19 @@ rtester tout 0 1meg
 xdut rf ckp ckn en code_sel0 code_sel1 test_en path_sel0 path_sel1 tout vdd 0 olesift
 
 .options klu
-* mean over the last 100 ns, from 200 ns after en falls
-.meas tran idd_tran avg i(vsupply) from={toff+200n} to={toff+300n}
-
 * a transient window still holds the charge of the switched driver rail, so the settled dc point is taken too
 .control
 set num_threads=1
 save i(vsupply) v(xdut.xbridge.vsw)
 tran 10p 430n 0 50p
+
+* mean over the last 100 ns, from 200 ns after en falls (toff as in the .param line)
+let tck = 0.5/433.92e6
+let from = 72.25*tck+200e-9
+let to = from+100e-9
+meas tran idd_tran avg i(vsupply) from=$&from to=$&to
 let tran_ua = -1e6*idd_tran
 set tran_value = "$&tran_ua"
-meas tran vsw_end find v(xdut.xbridge.vsw) at=425n
 op
 let dc_ua = -1e6*i(vsupply)
 set dc_value = "$&dc_ua"
