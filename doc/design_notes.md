@@ -54,3 +54,11 @@ The synchronizer and clock-gate latches were clocked at 2fLO all the time, which
 ## The second wake was off the LO grid by 495 ps
 
 The first rf bench raised en again exactly 200 ns after its first rise. That is not a whole number of ckp periods, so en no longer changed midway between ckp edges, the sampling edge moved, and the first ph1 came 495 ps away from the stimulus grid. The bench check caught it. The sleep and the second wake are now placed a whole number of ckp periods after the first rise (87 and 174 periods).
+
+## Sequencer missed timing at the slow corner
+
+The first mapping failed setup at ss_n40C_1v60 (2.22 ns clock) by 0.13 ns on the counter and 0.005 ns on the code flop's input. A binary prescaler reset to 2 through an async-set flop (1.34 ns clock-to-Q) fed the counter, and three levels of parity and select sat in front of the code flop. A Johnson prescaler reset to 00 with its chip step decoded into its own flop, and a counter that keeps the signs of rows 5 and 7 as state so that one gate feeds the code flop, gave +0.20 ns and +0.49 ns.
+
+## Reset is never seen by an Icarus bench that starts run at 0
+
+A bench that drives run to 0 at time 0 never makes the negedge that the asynchronous reset waits for, so every flop stays unknown. The logic bench must drive run from 1 (or x) down to 0.
