@@ -11,7 +11,7 @@ olesift testmode bench: every plate read through testmux and testbuf
 .param tph1={4.5*tck+0.2n}
 .param level=0.2
 
-* uniform 200 mV on every path, then a level per phase
+* uniform 200 mV on every path, then a level per phase (the control section checks against these)
 .param tstep=3.35u
 .param step1=-0.04 step2=0 step3=0.04 step4=0.08
 .param tsync={tph1+ceil((tstep-tph1)/tlo)*tlo}
@@ -49,21 +49,51 @@ rtester tout 0 1meg
 xdut rf ckp ckn en code_sel0 code_sel1 test_en path_sel0 path_sel1 tout vdd 0 olesift
 
 .options klu
-.meas tran read1 avg v(tout) from=2.55u to=2.6u
-.meas tran read2 avg v(tout) from=2.8u to=2.85u
-.meas tran read3 avg v(tout) from=3.05u to=3.1u
-.meas tran read4 avg v(tout) from=3.3u to=3.35u
-.meas tran step_read4 avg v(tout) from=4.55u to=4.6u
-.meas tran step_read3 avg v(tout) from=5.45u to=5.5u
-.meas tran step_read2 avg v(tout) from=6.35u to=6.4u
-.meas tran step_read1 avg v(tout) from=7.25u to=7.3u
-.meas tran uniform_error_mv param='1000*max(max(abs(read1-level),abs(read2-level)),max(abs(read3-level),abs(read4-level)))'
-.meas tran step_error_mv param='1000*max(max(abs(step_read1-level-step1),abs(step_read2-level-step2)),max(abs(step_read3-level-step3),abs(step_read4-level-step4)))'
-.meas tran read_error_mv param='max(uniform_error_mv,step_error_mv)'
-
 .control
 set num_threads=1
 save v(tout)
 tran 10p 7.3u 0 2n
+
+* readings at the end of each path_sel window, against the level each plate was given
+meas tran read1 avg v(tout) from=2.55u to=2.6u
+meas tran read2 avg v(tout) from=2.8u to=2.85u
+meas tran read3 avg v(tout) from=3.05u to=3.1u
+meas tran read4 avg v(tout) from=3.3u to=3.35u
+meas tran step_read4 avg v(tout) from=4.55u to=4.6u
+meas tran step_read3 avg v(tout) from=5.45u to=5.5u
+meas tran step_read2 avg v(tout) from=6.35u to=6.4u
+meas tran step_read1 avg v(tout) from=7.25u to=7.3u
+let error = 1000*abs(read1-0.2)
+let worst = error
+let error = 1000*abs(read2-0.2)
+if error > worst
+  let worst = error
+end
+let error = 1000*abs(read3-0.2)
+if error > worst
+  let worst = error
+end
+let error = 1000*abs(read4-0.2)
+if error > worst
+  let worst = error
+end
+echo "uniform_error_mv = $&worst"
+let error = 1000*abs(step_read1-0.16)
+if error > worst
+  let worst = error
+end
+let error = 1000*abs(step_read2-0.2)
+if error > worst
+  let worst = error
+end
+let error = 1000*abs(step_read3-0.24)
+if error > worst
+  let worst = error
+end
+let error = 1000*abs(step_read4-0.28)
+if error > worst
+  let worst = error
+end
+echo "read_error_mv = $&worst"
 .endc
 .end
