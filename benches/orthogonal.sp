@@ -8,7 +8,7 @@ olesift orthogonal bench: filter code B against inputs B, C and A
 .param vemf=63.25m
 .param ten={12*tck+0.25*tck}
 * en crossing to the first ph3 at typical, and the switch drivers' delay after it
-.param dph3=3.93n ddrive=0.21n
+.param dph3=3.93n ddrive=0.38n
 .param tgrid={ten+dph3+ddrive}
 .param tdelay={tgrid-floor(tgrid/tcode)*tcode}
 .param usea=0 useb=1 usec=0
@@ -90,13 +90,13 @@ alterparam useb=0
 alterparam usec=1
 reset
 save v(rf) v(rft)
-tran 5p 300n 0 25p
+tran 5p 350n 0 25p
 wrdata orthogonal_c.txt v(rf) v(rft)
 alterparam usec=0
 alterparam usea=1
 reset
 save v(rf) v(rft)
-tran 5p 300n 0 25p
+tran 5p 350n 0 25p
 wrdata orthogonal_a.txt v(rf) v(rft)
 .endc
 .end

@@ -20,8 +20,7 @@ def parameters(log):
 
 
 def last_period_loss(waves, grid, f_lo):
-    period = rf.CODE_CHIPS * rf.CHIP_CYCLES / f_lo
-    start = grid + int((waves["rf"][0][-1] - grid) / period - 1) * period
+    start = rf.last_period_start(waves["rf"][0][-1], grid, f_lo)
     return rf.loss_db(rf.band_power(*waves["thru"], start, f_lo), rf.band_power(*waves["rf"], start, f_lo)), start
 
 

@@ -75,13 +75,8 @@ def measure(folder, log):
     matched = rf.read_waveforms(folder / "rf_matched.txt", ["rf", "thru", "en", "ph1"])
     cw = rf.read_waveforms(folder / "rf_cw.txt", ["rf", "thru"])
 
-    # last whole code period of each run, on the stimulus grid
-    def last_period(waves, grid):
-        end = waves["rf"][0][-1]
-        return grid + int((end - grid) / period - 1) * period
-
-    matched_start = last_period(matched, values["tgrid2"])
-    cw_start = last_period(cw, values["tgrid1"])
+    matched_start = rf.last_period_start(matched["rf"][0][-1], values["tgrid2"], f_lo)
+    cw_start = rf.last_period_start(cw["rf"][0][-1], values["tgrid1"], f_lo)
     matched_loss = rf.loss_db(rf.band_power(*matched["thru"], matched_start, f_lo), rf.band_power(*matched["rf"], matched_start, f_lo))
     cw_loss = rf.loss_db(rf.band_power(*cw["thru"], cw_start, f_lo), rf.band_power(*cw["rf"], cw_start, f_lo))
 

@@ -44,6 +44,15 @@ def band_power(time, value, start, f_lo, points=4096):
     return float(2 * np.sum(np.abs(spectrum[band]) ** 2))
 
 
+def last_period_start(end, grid, f_lo):
+    """Start of the last whole code period before end, on a chip boundary of the grid."""
+    chip = CHIP_CYCLES / f_lo
+    start = grid + np.floor((end - grid - CODE_CHIPS * chip) / chip + 1e-9) * chip
+    if start < grid:
+        raise MeasureError(f"the run ends {(end - grid) * 1e9:.1f} ns after the grid starts, short of a code period")
+    return float(start)
+
+
 def loss_db(thru_power, dut_power):
     if thru_power <= 0 or dut_power <= 0:
         raise MeasureError(f"band power must be positive (thru {thru_power:g}, device {dut_power:g})")

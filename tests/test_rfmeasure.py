@@ -158,3 +158,15 @@ def test_non_finite_value_fails(tmp_path):
     path.write_text("0 1 0 2\n1e-9 nan 1e-9 3\n")
     with pytest.raises(rf.MeasureError, match="finite"):
         rf.read_waveforms(path, ["rf", "thru"])
+
+
+def test_last_period_ends_within_a_chip_of_the_run():
+    grid = 18.3e-9
+    start = rf.last_period_start(300e-9, grid, F_LO)
+    assert 300e-9 - CHIP < start + PERIOD <= 300e-9
+    assert (start - grid) / CHIP == pytest.approx(round((start - grid) / CHIP), abs=1e-6)
+
+
+def test_last_period_of_a_run_shorter_than_a_period_fails():
+    with pytest.raises(rf.MeasureError, match="short"):
+        rf.last_period_start(100e-9, 18.3e-9, F_LO)
