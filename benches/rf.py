@@ -19,6 +19,8 @@ import rfmeasure as rf  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = ("clockgen", "bridge", "capbank", "rfbias", "testmux", "testbuf")
 GRID_TOLERANCE = 50e-12
+# ckp periods from the sampling edge to the first ph1
+WAKE_PERIODS = 2
 
 
 def top_netlist():
@@ -87,9 +89,11 @@ def measure(folder, log):
     envelope = rf.envelope_db(matched["rf"], matched["thru"], first_chip, count, f_lo)
     wake = rf.wake_time(envelope, first_chip, enable, f_lo)
 
-    # the first ph1 after the wake must sit on the stimulus' lo grid, half a cycle ahead of chip 0
+    # the first ph1 after the wake must come a fixed number of ckp periods after the sampling edge
     first_ph1 = rf.first_edge_after(*matched["ph1"], vdd / 2, enable)
-    grid_error = rf.grid_error(first_ph1, values["tgrid2"] - values["ddrive"] - 0.5 / f_lo, 1 / f_lo)
+    settled = rf.crossings(*matched["ph1"], vdd / 2, rising=True)
+    settled = settled[settled > matched_start]
+    grid_error = rf.wake_grid_error(first_ph1, enable, settled, 0.5 / f_lo, WAKE_PERIODS)
     if abs(grid_error) > GRID_TOLERANCE:
         raise rf.MeasureError(f"the first ph1 after the wake is {grid_error * 1e12:.0f} ps off the stimulus grid")
 

@@ -133,6 +133,20 @@ def first_edge_after(time, value, level, after, rising=True):
     return float(edges[0])
 
 
+def wake_grid_error(first_edge, enable, settled_edges, clock_period, periods):
+    """Error of the first phase edge after enable against its slot on the clock's grid.
+
+    The slot is the given number of clock periods after the first falling clock edge that follows enable
+    (the clock rises at whole periods from time 0), plus the clock-to-phase delay that the settled edges
+    show at this corner. A slip of the sampling edge by one clock period reads as one period of error.
+    """
+    if not len(settled_edges):
+        raise MeasureError("no settled phase edge to take the clock-to-phase delay from")
+    delay = float(np.median(np.mod(np.asarray(settled_edges) - 0.5 * clock_period, clock_period)))
+    sampling = (np.ceil((enable - 0.5 * clock_period) / clock_period) + 0.5) * clock_period
+    return first_edge - (sampling + periods * clock_period + delay)
+
+
 def grid_error(edge, grid_start, period):
     """Distance of an edge from the nearest point of a grid, with its sign (late is positive)."""
     offset = (edge - grid_start) / period

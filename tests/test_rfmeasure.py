@@ -170,3 +170,34 @@ def test_last_period_ends_within_a_chip_of_the_run():
 def test_last_period_of_a_run_shorter_than_a_period_fails():
     with pytest.raises(rf.MeasureError, match="short"):
         rf.last_period_start(100e-9, 18.3e-9, F_LO)
+
+
+TCK = 0.5 / F_LO
+
+
+def settled_phase_edges(delay, start=300e-9):
+    # ph1 every lo period, a clock-to-phase delay after a falling ckp edge
+    return np.array([(k + 0.5) * TCK + delay for k in range(int(start / TCK), int(start / TCK) + 40, 2)])
+
+
+@pytest.mark.parametrize("delay", [0.15e-9, 0.35e-9])
+def test_wake_on_its_slot_reads_no_error_at_any_delay(delay):
+    enable = 12.25 * TCK
+    first = 12.5 * TCK + 2 * TCK + delay
+    assert rf.wake_grid_error(first, enable, settled_phase_edges(delay), TCK, 2) == pytest.approx(0, abs=1e-13)
+
+
+@pytest.mark.parametrize("enable_phase", [0.25, 0.75])
+def test_wake_slipped_by_one_clock_period_reads_one_period(enable_phase):
+    delay = 0.2e-9
+    enable = (12 + enable_phase) * TCK
+    sampling = 12.5 * TCK if enable_phase < 0.5 else 13.5 * TCK
+    late = sampling + 3 * TCK + delay
+    early = sampling + 1 * TCK + delay
+    assert rf.wake_grid_error(late, enable, settled_phase_edges(delay), TCK, 2) == pytest.approx(TCK, abs=1e-13)
+    assert rf.wake_grid_error(early, enable, settled_phase_edges(delay), TCK, 2) == pytest.approx(-TCK, abs=1e-13)
+
+
+def test_wake_without_settled_edges_fails():
+    with pytest.raises(rf.MeasureError):
+        rf.wake_grid_error(20e-9, 14e-9, np.array([]), TCK, 2)

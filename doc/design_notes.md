@@ -19,6 +19,8 @@ The RF switches are 300 µm of nfet_01v8_lvt (2.4 Ω at tt, 3.3 Ω at ss_hot) an
 
 The first bridge ran from ideal phases that met at VDD/2. Its driver chain (NAND, three inverters) gave a slower trailing edge than leading edge, so each RF gate pulse was 610 ps wide against a 576 ps phase. Adjacent paths then conducted together for 35 ps at VDD/2 and 80 ps at 0.5 V, shared charge, and the matched insertion loss read 4.8 dB (bridge and capbank alone, tt). The chain was skewed so that its trailing edge is faster (NAND pull-up and second inverter's PMOS widened, first and last inverters' NMOS favoured), which leaves a 30 ps gap at VDD/2 and under 6 ps of overlap at 0.5 V. The loss fell to 2.4 dB and the CW rejection rose to 13.8 dB in the same run.
 
+In the whole circuit at tt (orthogonal bench, gates of all four paths over 450 ns) the RF gates now leave 33 to 38 ps between paths at VDD/2 and overlap by 3 to 6 ps at 0.5 V. The plan budgets at most 15 ps of dead gap at the switch gates. That budget is met at the conduction threshold but not at VDD/2, and the overlap near threshold is what cost the loss, so the gap at VDD/2 is kept. Note that the thresholds of the two measures differ by about a third of an edge.
+
 ## Switched driver rail drooped 100 mV
 
 With a 240 µm header and 20 pF on the switched rail, the rail fell to 1.70 V at each RF edge at tt. The header was doubled to 480 µm of pfet_01v8_hvt and the rail capacitor to 40 pF.
