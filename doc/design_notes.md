@@ -64,3 +64,15 @@ The first mapping failed setup at ss_n40C_1v60 (2.22 ns clock) by 0.13 ns on the
 ## Reset is never seen by an Icarus bench that starts run at 0
 
 A bench that drives run to 0 at time 0 never makes the negedge that the asynchronous reset waits for, so every flop stays unknown. The logic bench must drive run from 1 (or x) down to 0.
+
+## The wake slipped one ckp period at ss_cold
+
+In the whole circuit the first ph1 after the wake came one ckp period late at ss_cold, although the clockgen block bench had shown a fixed latency at every corner. The divider latches and the clock-gate latch took run from the same node that drives the run pin. The block bench loaded that pin with 30 fF, while the whole circuit puts the sequencer's resets, the bridge, capbank and their wiring on it, and at ss_cold its slower rising edge lost the race with the clock gate (a block run with 60 fF moved ph1 by 250 ps, and 100 fF slipped it by one period). The divider and clock gate now take an internal run, and the pin has its own two-stage buffer. The block latency is then 2.40 to 2.46 ckp periods from en at every corner, with 30 or 150 fF on the pin and with en in either half of the ckp cycle.
+
+## A 6 µm two-finger nfet_01v8 has no valid model at ff, 85 °C
+
+Split into two 3 µm fingers, nfet_01v8 at L = 0.15 µm lands in a bin whose ff parameters give a negative mobility at 85 °C, and ngspice stops in its model check. The sign-off runs skip that check, so the first ff_hot run went on with it. The eight such devices in clockgen are now single 6 µm fingers. Every other size and finger count of the project's devices was then run through an operating point at the four corners with the model check on, and none failed.
+
+## The wake check read a corner's delay as a slip
+
+The first version of the check compared the first ph1 after the wake with a grid aligned at tt. Since clockgen's clock-to-phase delay is 125 ps longer at ss_hot in the whole circuit, a wake that was on time read as 147 ps off. The check now takes the corner's own clock-to-phase delay from the settled ph1 edges of the same run and expects the first ph1 two ckp periods after the first falling ckp edge that follows en, so a slip of the sampling edge still reads as a whole period (tests/test_rfmeasure.py covers both). The RF stimulus itself stays aligned at tt.
