@@ -88,7 +88,8 @@ xtb b gpb vss vss sky130_fd_pr__nfet_01v8_lvt w=900 l=0.15 nf=90 ad=130.5 as=130
 .ends bridge_path
 
 .subckt bridge rf a1 a2 a3 a4 b1 b2 b3 b4 ph1 ph2 ph3 ph4 code run vdd vss
-xset run set vdd vss bridge_inv wn=2 wp=4
+* drives the 0.7 pF header gate, so the plate drivers are up before the first phase after a wake
+xset run set vdd vss bridge_inv wn=8 wp=8
 
 * driver header, hvt for power-down leakage
 xhd vsw set vdd vdd sky130_fd_pr__pfet_01v8_hvt w=480 l=0.15 nf=48 ad=69.6 as=69.6 pd=594 ps=594

@@ -76,3 +76,7 @@ Split into two 3 µm fingers, nfet_01v8 at L = 0.15 µm lands in a bin whose ff 
 ## The wake check read a corner's delay as a slip
 
 The first version of the check compared the first ph1 after the wake with a grid aligned at tt. Since clockgen's clock-to-phase delay is 125 ps longer at ss_hot in the whole circuit, a wake that was on time read as 147 ps off. The check now takes the corner's own clock-to-phase delay from the settled ph1 edges of the same run and expects the first ph1 two ckp periods after the first falling ckp edge that follows en, so a slip of the sampling edge still reads as a whole period (tests/test_rfmeasure.py covers both). The RF stimulus itself stays aligned at tt.
+
+## Plate switches came up 3 ps before the first phase after a wake
+
+At ss_hot the orthogonal bench's least make margin was 2.9 ps, against about 390 ps in steady state. It came from the wake: the 2/4 µm inverter that turns the driver header on had to swing the 0.7 pF gate of the 480 µm header, so the switched rail and the plate drivers rose only just ahead of path 4's first phase. The inverter is now 8/8 µm, and a 30 ns wake run gives margins of 900, 560, 460 and 1050 ps at tt, ss_hot, ss_cold and ff_hot.
