@@ -21,9 +21,32 @@ Each of the four paths holds one floating 400 pF capacitor between plates a and 
 
 ## Results
 
-Every figure below comes from the schematic (hand-written transistor netlists with junction areas and estimated wire loads, the sequencer synthesized onto the kit's cells and simulated from their layout with its capacitance), run by `signoff sim signoff/olesift.toml BENCH --corner tt`. The whole-corner figures and the rows still open are printed by `signoff run signoff/olesift.toml` and listed in signoff/pending. The bridge is not drawn yet, so no figure comes from an extracted layout, and the model is not built yet, so none comes from the model.
+Every figure below comes from the schematic: hand-written transistor netlists with junction areas and estimated wire loads, and the sequencer synthesized onto the kit's cells and simulated from their layout with its capacitance. They were printed by `signoff run signoff/olesift.toml` in the CI run of a fresh clone on the commit that precedes this table (last line SIGNOFF OPEN). The worst value over the corner's runs is shown, and every row is met where it has a value. The bridge is not drawn yet, so no figure comes from an extracted layout, and the model is not built yet, so none comes from the model.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| cw_rejection | >= 10 dB | 13 | 13.2 | 11.4 | 12.6 | rf |
+| insertion_loss | <= 4.5 dB | 2.05 | 1.92 | 1.82 | 2.09 | rf |
+| orthogonal_rejection | >= 10 dB | 12.8 | 13 | 11.3 | 12.3 | orthogonal |
+| wake_up | <= 400 ns | 96.5 | 115 | 115 | 96.5 | rf |
+| power | <= 8 mW | 6.21 |  |  |  | orthogonal |
+| powerdown_current | <= 5 uA |  |  |  | 1.3 | powerdown |
+| test_reading | <= 15 mV | 10.5 | 12.3 | 14.2 | 9.69 | testmode (6 samples) |
+| buffer_stability | >= 50 deg | 70 | 72.3 | 72.1 | 68 | stability |
+| function_typical | >= 10 dB | 13 |  |  |  | rf |
+| function_corners | >= 10 dB | 13 | 13.2 | 11.4 | 12.6 | rf |
+| cw_rejection_stretch | >= 15 (stretch) dB | 13 | 13.2 | 11.4 | 12.6 | rf |
+
+The rows that stay open, with their reasons, are in signoff/pending: the model's agreement, the logic bench and reset test, and the flow's slack and violations. The stretch CW rejection of 15 dB is not reached at any corner. The orthogonal bench also prints the least margin of the plate-switch swaps, and the rf bench the wake's error against its clock slot.
+
+| figure | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|
+| least time from a plate make to the next RF turn-on (ps) | 748 | 276 | 390 | 924 | orthogonal |
+| least time from the last RF turn-off to a plate break (ps) | 485 | 648 | 664 | 400 | orthogonal |
+| first ph1 after the wake against its slot (ps) | -2.6 | -4.8 | -5.1 | -2.0 | rf |
+| testbuf output headroom at 0.2 V, Vds - 2ID/gm (mV) | 82 | 107 | 75 | 57 | stability |
+
+At ff_hot the powerdown bench reads 1.30 µA in its transient window and 0.71 µA at the settled DC point, and reports the larger.
 
 ## Use
 
@@ -65,4 +88,15 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## CPU time
 
-CPU_TABLE
+CPU time of one run at tt, from `/usr/bin/time signoff sim signoff/olesift.toml BENCH --corner tt` while other runs shared the 8-core machine, and of the whole CI run (`bash .ci/run` in a fresh clone, with `signoff run` on 8 workers).
+
+| run | simulated time | CPU |
+|---|---|---|
+| rf | 850 ns matched with two wakes, then 300 ns CW | 1147 s |
+| orthogonal | 450 ns code B, then 350 ns each of C and A | 1127 s |
+| testmode, one sample (the row runs 6 at each of 4 corners) | 7.3 µs at a 20 MHz clock | 302 s |
+| powerdown | 430 ns and a DC point | 263 s |
+| stability | AC and DC points | 2 s |
+| whole CI run | every bench at 4 corners, 24 testmode samples | 13,535 s CPU, 33 min wall |
+
+A 450 ns whole-circuit transient costs about 7.5 core-minutes, against the 4 core-minutes of the plan (doc/design_notes.md), and the CI run exceeds the 30-minute aim.

@@ -80,3 +80,15 @@ The first version of the check compared the first ph1 after the wake with a grid
 ## Plate switches came up 3 ps before the first phase after a wake
 
 At ss_hot the orthogonal bench's least make margin was 2.9 ps, against about 390 ps in steady state. It came from the wake: the 2/4 µm inverter that turns the driver header on had to swing the 0.7 pF gate of the 480 µm header, so the switched rail and the plate drivers rose only just ahead of path 4's first phase. The inverter is now 8/8 µm, and a 30 ns wake run gives margins of 900, 560, 460 and 1050 ps at tt, ss_hot, ss_cold and ff_hot.
+
+## CPU time over the budget
+
+The plan allows 4 core-minutes for a 450 ns whole-circuit transient. The rf bench at tt takes 1147 s of CPU for its 1150 ns (850 ns matched and 300 ns CW), which is 7.5 core-minutes per 450 ns, and the orthogonal bench takes about the same (CPU times from `/usr/bin/time signoff sim signoff/olesift.toml BENCH --corner tt` while other runs shared the machine). The circuit has about 5,000 equations and costs 13 ms per time point with KLU, and edges every 290 ps keep the step near its 25 ps limit. The synthesized sequencer alone takes about 1.3 core-minutes per 450 ns. A 50 ps limit saved about 20% on a bridge-only run and moved the rejection by 0.06 dB, so the 25 ps limit was kept for this cut. The CI run time is given in the README.
+
+## Test-mode reading margin is thin at ss_hot
+
+In the CI run the worst reading over the six mismatch samples is 14.2 mV at ss_hot against the 15 mV limit (10.5 mV at tt). The uniform 200 mV part reads within 5.4 mV in every sample, so the rest comes from the stepped part, where the reading after each 40 to 80 mV step has 0.9 to 1.25 µs to settle and testbuf needs about 1.1 µs per 50 mV to reach 1 mV at ss_hot. The step levels stay 40 mV apart so that a reading of the wrong path fails by itself. A faster testbuf, or longer read windows at the cost of testmode CPU time, is the next step. Note that the mismatch draw of each sample follows the netlist's device order, so a change anywhere in the circuit moves the worst sample (the first full run read 10.8 mV at ss_hot).
+
+## Power split as measured
+
+The whole IP draws 6.21 mW at tt with code B (orthogonal bench, last code period), against the 8 mW limit and the plan's 7.3 mW before margin. clockgen takes 0.77 mW in its block bench and the sequencer about 0.10 mW in its own transistor run, which leaves about 5.3 mW for the bridge with its drivers, crowbar and flops.
