@@ -1,6 +1,6 @@
 * rf input bias
 .subckt rfbias rf vss
-* 10 segments of 0.35 x 3.5 um at 325 ohm/sq, about 32 kohm at tt
+* two 0.35 x 16 um segments at 325 ohm/sq, 34 kohm at tt
 * high value keeps the 50 ohm divider error under 0.2 mV at 200 mV
 xr1 rf n1 vss sky130_fd_pr__res_high_po w=0.35 l=16
 xr2 n1 vss vss sky130_fd_pr__res_high_po w=0.35 l=16
