@@ -19,55 +19,27 @@ def parameters(log):
     return found
 
 
-def last_period_loss(waves, grid, f_lo):
-    start = rf.last_period_start(waves["rf"][0][-1], grid, f_lo)
-    return rf.loss_db(rf.band_power(*waves["thru"], start, f_lo), rf.band_power(*waves["rf"], start, f_lo)), start
-
-
-def switch_margins(gates, vdd, after):
-    """Least time by which a plate make precedes the next rf switch turn-on, and a break follows the last turn-off."""
-    make, brake = [], []
-    for path in range(1, 5):
-        time, rf_a = gates[f"ga{path}"]
-        rf_gate = np.maximum(rf_a, gates[f"gb{path}"][1])
-        rf_on = rf.crossings(time, rf_gate, vdd / 2, rising=True)
-        rf_off = rf.crossings(time, rf_gate, vdd / 2, rising=False)
-        for plate in ("gpa", "gpb"):
-            value = gates[f"{plate}{path}"][1]
-            for edge in rf.crossings(time, value, vdd / 2, rising=True):
-                later = rf_on[rf_on > edge]
-                if edge > after and len(later):
-                    make.append(later[0] - edge)
-            for edge in rf.crossings(time, value, vdd / 2, rising=False):
-                earlier = rf_off[rf_off < edge]
-                if edge > after and len(earlier):
-                    brake.append(edge - earlier[-1])
-    if not make or not brake:
-        raise rf.MeasureError("no plate-switch swap was seen")
-    return min(make), min(brake), len(make)
-
-
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
     try:
         values = parameters((folder / "run.log").read_text())
         f_lo, grid, vdd = values["flo"], values["tgrid"], values["vdd"]
         matched = rf.read_waveforms(folder / "orthogonal_b.txt", ["rf", "thru", "supply"])
-        losses = {"B": last_period_loss(matched, grid, f_lo)[0]}
+        losses = {"B": rf.last_period_loss_db(matched, grid, f_lo)[0]}
         for name in ("C", "A"):
             waves = rf.read_waveforms(folder / f"orthogonal_{name.lower()}.txt", ["rf", "thru"])
-            losses[name] = last_period_loss(waves, grid, f_lo)[0]
+            losses[name] = rf.last_period_loss_db(waves, grid, f_lo)[0]
         rejection, worst = rf.worst_rejection_db({name: rf.rejection_db(losses[name], losses["B"]) for name in ("C", "A")})
 
         # supply power over the last code period of the matched run
-        _, start = last_period_loss(matched, grid, f_lo)
+        _, start = rf.last_period_loss_db(matched, grid, f_lo)
         time, current = matched["supply"]
         window = (time >= start) & (time < start + rf.CODE_CHIPS * rf.CHIP_CYCLES / f_lo)
         power = -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]) * vdd
 
         names = [f"{gate}{path}" for path in range(1, 5) for gate in ("ga", "gb", "gpa", "gpb")]
         gates = rf.read_waveforms(folder / "orthogonal_gates.txt", names)
-        make, brake, swaps = switch_margins(gates, vdd, grid)
+        make, brake, swaps = rf.switch_margins(gates, vdd, grid)
     except (rf.MeasureError, OSError, KeyError) as error:
         print(f"orthogonal post failed: {error}", file=sys.stderr)
         return 1

@@ -77,10 +77,8 @@ def measure(folder, log):
     matched = rf.read_waveforms(folder / "rf_matched.txt", ["rf", "thru", "en", "ph1"])
     cw = rf.read_waveforms(folder / "rf_cw.txt", ["rf", "thru"])
 
-    matched_start = rf.last_period_start(matched["rf"][0][-1], values["tgrid2"], f_lo)
-    cw_start = rf.last_period_start(cw["rf"][0][-1], values["tgrid1"], f_lo)
-    matched_loss = rf.loss_db(rf.band_power(*matched["thru"], matched_start, f_lo), rf.band_power(*matched["rf"], matched_start, f_lo))
-    cw_loss = rf.loss_db(rf.band_power(*cw["thru"], cw_start, f_lo), rf.band_power(*cw["rf"], cw_start, f_lo))
+    matched_loss, matched_start = rf.last_period_loss_db(matched, values["tgrid2"], f_lo)
+    cw_loss, _ = rf.last_period_loss_db(cw, values["tgrid1"], f_lo)
 
     # second wake
     enable = rf.first_edge_after(*matched["en"], vdd / 2, values["ten2"] - 1e-9)

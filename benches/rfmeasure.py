@@ -59,6 +59,14 @@ def loss_db(thru_power, dut_power):
     return 10 * np.log10(thru_power / dut_power)
 
 
+def last_period_loss_db(waves, grid, f_lo):
+    """Loss of the device against the thru over the last whole code period on the grid, with that period's start."""
+    start = last_period_start(waves["rf"][0][-1], grid, f_lo)
+    thru = band_power(*waves["thru"], start, f_lo)
+    device = band_power(*waves["rf"], start, f_lo)
+    return loss_db(thru, device), start
+
+
 def rejection_db(other_loss_db, matched_loss_db):
     """A rejection is the loss of CW or of another code less the matched code's loss."""
     return other_loss_db - matched_loss_db
@@ -108,11 +116,12 @@ def wake_time(envelope, first_chip, enable_time, f_lo, window_db=1.0):
     settled = settled_mean_db(envelope)
     outside = np.nonzero(np.abs(envelope - settled) > window_db)[0]
     chip = CHIP_CYCLES / f_lo
-    # the chip that ends the wake is the last one outside the window, or the first one if none is
-    last_outside = int(outside[-1]) + 1 if len(outside) else 0
-    if last_outside >= len(envelope) - CODE_CHIPS:
+
+    # the wake ends with the first chip that stays inside, one past the last chip outside (chip 0 when none is)
+    first_inside = int(outside[-1]) + 1 if len(outside) else 0
+    if first_inside >= len(envelope) - CODE_CHIPS:
         raise MeasureError("the envelope leaves the 1 dB window within the settled period")
-    end = first_chip + (last_outside + 1) * chip if len(outside) else first_chip + chip
+    end = first_chip + (first_inside + 1) * chip
     if end <= enable_time:
         raise MeasureError("the first chip ends before enable")
     return end - enable_time
@@ -147,7 +156,28 @@ def wake_grid_error(first_edge, enable, settled_edges, clock_period, periods):
     return first_edge - (sampling + periods * clock_period + delay)
 
 
-def grid_error(edge, grid_start, period):
-    """Distance of an edge from the nearest point of a grid, with its sign (late is positive)."""
-    offset = (edge - grid_start) / period
-    return (offset - round(offset)) * period
+def switch_margins(gates, vdd, after):
+    """Least time by which a plate make precedes the next rf switch turn-on, and a break follows the last turn-off.
+
+    gates holds ga, gb, gpa and gpb of every path (ga1 .. gpb4) as (time, value); edges before after are left out.
+    Returns the least make margin, the least break margin and the number of make edges seen.
+    """
+    make, brake = [], []
+    for path in range(1, 5):
+        time, rf_a = gates[f"ga{path}"]
+        rf_gate = np.maximum(rf_a, gates[f"gb{path}"][1])
+        rf_on = crossings(time, rf_gate, vdd / 2, rising=True)
+        rf_off = crossings(time, rf_gate, vdd / 2, rising=False)
+        for plate in ("gpa", "gpb"):
+            value = gates[f"{plate}{path}"][1]
+            for edge in crossings(time, value, vdd / 2, rising=True):
+                later = rf_on[rf_on > edge]
+                if edge > after and len(later):
+                    make.append(later[0] - edge)
+            for edge in crossings(time, value, vdd / 2, rising=False):
+                earlier = rf_off[rf_off < edge]
+                if edge > after and len(earlier):
+                    brake.append(edge - earlier[-1])
+    if not make or not brake:
+        raise MeasureError("no plate-switch swap was seen")
+    return min(make), min(brake), len(make)

@@ -117,17 +117,6 @@ def test_crossings_tell_rising_from_falling():
         rf.first_edge_after(time, pulse, 0.9, 6e-9, rising=True)
 
 
-@pytest.mark.parametrize("offset", [30e-12, -30e-12])
-def test_grid_error_keeps_its_sign(offset):
-    period = 1 / F_LO
-    assert rf.grid_error(5e-9 + 7 * period + offset, 5e-9, period) == pytest.approx(offset, abs=1e-15)
-
-
-def test_grid_error_sees_a_slip_of_half_a_period():
-    period = 1 / F_LO
-    assert abs(rf.grid_error(5e-9 + 3.5 * period, 5e-9, period)) == pytest.approx(period / 2, abs=1e-15)
-
-
 def test_window_outside_the_run_fails():
     time = time_axis(PERIOD / 2)
     with pytest.raises(rf.MeasureError, match="outside"):
@@ -201,3 +190,49 @@ def test_wake_slipped_by_one_clock_period_reads_one_period(enable_phase):
 def test_wake_without_settled_edges_fails():
     with pytest.raises(rf.MeasureError):
         rf.wake_grid_error(20e-9, 14e-9, np.array([]), TCK, 2)
+
+
+def test_last_period_loss_reads_the_last_period_only():
+    # the device passes half the amplitude in the last period and a quarter before it
+    time = time_axis(3 * PERIOD + CHIP / 2)
+    thru = bpsk(time, CODE_A)
+    device = np.where(time < 2 * PERIOD, thru / 4, thru / 2)
+    loss, start = rf.last_period_loss_db({"rf": (time, device), "thru": (time, thru)}, 0.0, F_LO)
+    assert start == pytest.approx(2 * PERIOD, abs=1e-12)
+    assert loss == pytest.approx(6.02, abs=0.05)
+
+
+def test_last_period_loss_without_a_thru_fails():
+    time = time_axis(2 * PERIOD)
+    with pytest.raises(KeyError):
+        rf.last_period_loss_db({"rf": (time, carrier(time))}, 0.0, F_LO)
+
+
+def plate_swap_gates(margins):
+    """Gates of four paths, each with one plate swap: rf pulses at 2 to 3 ns and 6 to 7 ns, break and make around them."""
+    time = np.arange(0, 10e-9, 1e-12)
+    gates = {}
+    for path in range(1, 5):
+        make, brake = margins.get(path, (1.0e-9, 1.0e-9))
+        rf_pulse = ((time > 2e-9) & (time < 3e-9)) | ((time > 6e-9) & (time < 7e-9))
+        gates[f"ga{path}"] = (time, np.where(rf_pulse, 1.8, 0.0))
+        gates[f"gb{path}"] = (time, np.zeros_like(time))
+        gates[f"gpa{path}"] = (time, np.where(time < 3e-9 + brake, 1.8, 0.0))
+        gates[f"gpb{path}"] = (time, np.where(time > 6e-9 - make, 1.8, 0.0))
+    return gates
+
+
+@pytest.mark.parametrize("first, second", [(1, 2), (2, 1)])
+def test_switch_margins_pick_the_least_in_either_order(first, second):
+    gates = plate_swap_gates({first: (0.7e-9, 0.4e-9), second: (0.2e-9, 0.9e-9)})
+    make, brake, swaps = rf.switch_margins(gates, 1.8, 0.0)
+    assert make == pytest.approx(0.2e-9, abs=2e-12)
+    assert brake == pytest.approx(0.4e-9, abs=2e-12)
+    assert swaps == 4
+
+
+def test_switch_margins_without_a_swap_fail():
+    time = np.arange(0, 10e-9, 1e-12)
+    flat = {f"{gate}{path}": (time, np.zeros_like(time)) for path in range(1, 5) for gate in ("ga", "gb", "gpa", "gpb")}
+    with pytest.raises(rf.MeasureError, match="no plate-switch swap"):
+        rf.switch_margins(flat, 1.8, 0.0)
