@@ -11,6 +11,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rfmeasure as rf  # noqa: E402
 
+# gate voltage at which an rf switch starts to conduct
+CONDUCTION_THRESHOLD = 0.5
+
 
 def parameters(log):
     found = {name: float(value) for name, value in re.findall(r"(?m)^p_(\w+)\s*=\s*([-+0-9.eE]+)", log)}
@@ -40,6 +43,7 @@ def main():
         names = [f"{gate}{path}" for path in range(1, 5) for gate in ("ga", "gb", "gpa", "gpb")]
         gates = rf.read_waveforms(folder / "orthogonal_gates.txt", names)
         make, brake, swaps = rf.switch_margins(gates, vdd, grid)
+        gap, overlap = rf.phase_gap_and_overlap(gates, vdd, CONDUCTION_THRESHOLD, grid)
     except (rf.MeasureError, OSError, KeyError) as error:
         print(f"orthogonal post failed: {error}", file=sys.stderr)
         return 1
@@ -51,6 +55,8 @@ def main():
     print(f"make_margin_ps = {make * 1e12:.1f}")
     print(f"break_margin_ps = {brake * 1e12:.1f}")
     print(f"plate_swaps = {swaps}")
+    print(f"phase_gap_ps = {gap * 1e12:.1f}")
+    print(f"phase_overlap_ps = {overlap * 1e12:.1f}")
     return 0
 
 

@@ -181,3 +181,32 @@ def switch_margins(gates, vdd, after):
     if not make or not brake:
         raise MeasureError("no plate-switch swap was seen")
     return min(make), min(brake), len(make)
+
+
+def phase_separations(gates, level, after):
+    """Time from each RF gate turn-off of path i to the nearest turn-on of path i+1 (path 4 to path 1), through level.
+
+    gates holds ga and gb of every path (ga1 .. gb4) as (time, value). A negative value is an overlap at that level.
+    """
+    separations = []
+    for path in range(1, 5):
+        following = path % 4 + 1
+        time, gate = gates[f"ga{path}"]
+        gate = np.maximum(gate, gates[f"gb{path}"][1])
+        later = np.maximum(gates[f"ga{following}"][1], gates[f"gb{following}"][1])
+        turn_off = crossings(time, gate, level, rising=False)
+        turn_on = crossings(time, later, level, rising=True)
+        turn_on = turn_on[turn_on > after]
+        for edge in turn_on:
+            if len(turn_off):
+                separations.append(edge - turn_off[np.argmin(np.abs(turn_off - edge))])
+    if not separations:
+        raise MeasureError(f"no rf gate edge through {level:g} V after {after:.4g} s")
+    return np.array(separations)
+
+
+def phase_gap_and_overlap(gates, vdd, threshold, after):
+    """Least gap between adjacent RF gates at vdd/2, and most overlap above threshold (negative when none overlaps)."""
+    gap = float(np.min(phase_separations(gates, vdd / 2, after)))
+    overlap = float(-np.min(phase_separations(gates, threshold, after)))
+    return gap, overlap

@@ -236,3 +236,43 @@ def test_switch_margins_without_a_swap_fail():
     flat = {f"{gate}{path}": (time, np.zeros_like(time)) for path in range(1, 5) for gate in ("ga", "gb", "gpa", "gpb")}
     with pytest.raises(rf.MeasureError, match="no plate-switch swap"):
         rf.switch_margins(flat, 1.8, 0.0)
+
+
+def four_phase_gates(widths, period=2.3e-9, cycles=4, step=0.5e-12, edge=40e-12):
+    """RF gates of four paths with trapezoid pulses; widths[path] stretches that path's pulse past its quarter."""
+    time = np.arange(0, cycles * period, step)
+    gates = {}
+    for path in range(1, 5):
+        value = np.zeros_like(time)
+        for cycle in range(cycles):
+            start = cycle * period + (path - 1) * period / 4
+            stop = start + widths.get(path, period / 4 - 30e-12)
+            rise = np.clip((time - start) / edge, 0, 1)
+            fall = np.clip((stop + edge - time) / edge, 0, 1)
+            value = np.maximum(value, 1.8 * np.minimum(rise, fall))
+        gates[f"ga{path}"] = (time, value)
+        gates[f"gb{path}"] = (time, np.zeros_like(time))
+    return gates
+
+
+def test_phase_gap_of_a_known_timing():
+    # each pulse holds 30 ps short of its quarter; at vdd/2 the gap is 30 ps, at 0.5 V it shrinks by 2 x 40 ps x 0.4/1.8
+    gap, overlap = rf.phase_gap_and_overlap(four_phase_gates({}), 1.8, 0.5, 1e-9)
+    assert gap == pytest.approx(30e-12, abs=1e-12)
+    assert overlap == pytest.approx(-(30e-12 - 2 * 40e-12 * (0.9 - 0.5) / 1.8), abs=1e-12)
+
+
+@pytest.mark.parametrize("late, short", [(1, 3), (3, 1)])
+def test_phase_gap_picks_the_worst_pair_in_either_order(late, short):
+    quarter = 2.3e-9 / 4
+    gates = four_phase_gates({late: quarter + 10e-12, short: quarter - 60e-12})
+    gap, overlap = rf.phase_gap_and_overlap(gates, 1.8, 0.5, 1e-9)
+    assert gap == pytest.approx(-10e-12, abs=1e-12)
+    assert overlap == pytest.approx(10e-12 + 2 * 40e-12 * 0.4 / 1.8, abs=1e-12)
+
+
+def test_phase_gap_without_edges_fails():
+    time = np.arange(0, 5e-9, 1e-12)
+    flat = {f"{gate}{path}": (time, np.zeros_like(time)) for path in range(1, 5) for gate in ("ga", "gb")}
+    with pytest.raises(rf.MeasureError, match="no rf gate edge"):
+        rf.phase_gap_and_overlap(flat, 1.8, 0.5, 0.0)
