@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had only the specification and the plan. Each finding below came with a failing case worked by hand or with an idealized model. The plan was fixed as stated, no limit was eased, and every serious finding is covered by a test or a bench run in this project. Rows R14 and R15 came from a second reading of the plan and were checked the same way.
+The architecture was reviewed before design work by reviewers who had only the specification and the plan. Each finding below came with a failing case worked by hand or with an idealized model. The plan was fixed as stated, no limit was eased, and every serious finding is covered by a test or a bench run in this project. Rows R14 and R15 came from a second reading of the plan and were checked the same way. Rows R16 to R23 came from the review of the first whole circuit, which read its netlists and the runs of a fresh-clone CI.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,43 @@ The architecture was reviewed before design work by reviewers who had only the s
      - serious
      - The powerdown bench also takes a DC operating point with en low and the clocks static, and reports the larger of the two.
      - powerdown bench (idd_tran_ua, idd_dc_ua, idd_ua).
+   * - R16
+     - testbuf crossed over near 0.5 MHz and needed about 1.1 us per 50 mV at ss_hot, against read windows of 0.9 to 1.25 us, so the worst of the 24 test-mode readings was 14.2 mV against 15 mV.
+     - serious
+     - testbuf crosses over at 5 MHz or more into the tester pin with at least 60 degrees of phase margin, so that an 80 mV step settles within 1 mV in 250 ns at every corner.
+     - stability bench at every corner (phase_margin_deg, crossover of each load); test_reading with its 24 runs; the planted testbuf fault.
+   * - R17
+     - testmode drove rf with no receiver model. With the receiver's 100 pF behind 50 ohm, each 25 ns phase starts from the previous phase's level, and levels 40 mV apart left errors of up to 13 mV.
+     - serious
+     - The receiver model sits on rf in testmode, the stepped levels are a few mV apart, each reading is judged against its own level, and the paths are told apart by the differences between readings.
+     - testmode bench.
+   * - R18
+     - The first CI run took 29 to 35 minutes at about 1.0 core-second per ns of whole-circuit transient, and on a slower machine of the same kind every rf and orthogonal run passed the 30-minute run time-out.
+     - serious
+     - The budget is set in simulated time per bench, testmode is cut to 3 us, and every long bench sets signoff's minutes to at least twice its slowest run.
+     - the README's CPU table, renewed at every landing.
+   * - R19
+     - With capacitance-only extraction and the metal resistors in the top netlist only, the bridge-alone row could not see the drawn resistance, and no wiring resistor followed the res corner or temperature.
+     - serious
+     - Every wiring resistor uses the kit's metal and via models. The layout script writes one include of the drawn trunk, straps, vias, ground return and plate wiring, used by both the top netlist and bridge_rf.
+     - bridge_rf and rf at ss_hot; tests/test_layout.py checks the script's figure for a known strap.
+   * - R20
+     - The resistance budget left nothing for the drawn metal, since 4.4 ohm of switches and 0.6 ohm of plate wiring filled the 5.0 ohm path at tt.
+     - minor
+     - The budget lists the built switches, the plate wiring and a line of its own for the drawn trunk, straps, vias and ground return.
+     - rf and bridge_rf at ss_hot.
+   * - R21
+     - The phase gap budget asked for at most 15 ps of gap and never an overlap, while the built RF gates leave 33 to 38 ps at VDD/2 and overlap by 3 to 6 ps above 0.5 V.
+     - minor
+     - The budget states the gap at VDD/2 and the overlap above the conduction threshold.
+     - orthogonal bench (phase_gap_ps, phase_overlap_ps at every corner); the recorded mismatch run of bridge_rf.
+   * - R22
+     - The offset line used 8.3 mV um for the input pair, while the kit's lvt PMOS measures about 12.8 mV um.
+     - minor
+     - The budget cites the measured figure, and the pair stays at 43 um^2 per device.
+     - test_reading with its 24 runs.
+   * - R23
+     - Each plate swap kicks both plates of a path by about 80 mV, and the unequal parasitics of the two plates turn part of it into a differential error.
+     - minor
+     - The model carries the injected charge per swap and its split between the plates.
+     - the model's agreement at every corner, which comes with the model (pending).
