@@ -2,9 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/olesift.toml
 
-.PHONY: all sequencer tables test rf check signoff clean
+.PHONY: all sequencer layout layout-plot bridge-mismatch tables test rf check signoff clean
 
-all: sequencer
+all: sequencer layout
 
 sequencer: build/sequencer/sequencer.spice
 
@@ -12,18 +12,33 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv rtl/synth.tcl rtl/netlist.py
 	TMPDIR=/tmp yosys -q -c rtl/synth.tcl
 	$(PYTHON) rtl/netlist.py build/sequencer/sequencer.json $@
 
+# drawn bridge, its wiring include and its extraction with the fingers merged
+layout: build/layout/bridge_extracted.spice
+
+build/layout/bridge.gds build/layout/bridge_wiring.spice: layout/bridge.py
+	$(PYTHON) layout/bridge.py
+
+build/layout/bridge_extracted.spice: build/layout/bridge.gds layout/merge_fingers.py layout/magic_netlist.toml circuits/bridge.spice
+	$(SIGNOFF) extract layout/magic_netlist.toml bridge --to build/layout/magic
+	$(PYTHON) layout/merge_fingers.py
+
+layout-plot: doc/bridge_layout.png
+
+doc/bridge_layout.png: build/layout/bridge.gds layout/plot.py
+	$$PYTHON_EXE layout/plot.py
+
 tables:
 	$(PYTHON) sizing/device_tables.py
 
-test: sequencer
+test: sequencer layout
 	$(PYTHON) -m pytest -q tests
 
 # the rf bench at the typical corner, printing its figures
-rf: sequencer
+rf: sequencer layout
 	$(SIGNOFF) sim $(CONFIG) rf --corner tt
 
 # every configuration in signoff/, whole
-signoff: sequencer
+signoff: sequencer layout
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 

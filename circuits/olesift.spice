@@ -5,6 +5,7 @@
 .include rfbias.spice
 .include testmux.spice
 .include testbuf.spice
+.include ../build/layout/bridge_wiring.spice
 .include ../build/sequencer/sequencer.spice
 
 .subckt olesift rf ckp ckn en code_sel0 code_sel1 test_en path_sel0 path_sel1 tout vdd vss
@@ -16,28 +17,8 @@ xbias rf vss rfbias
 xmux ca1 ca2 ca3 ca4 sel1 sel2 sel3 sel4 mux vdd vss testmux
 xbuf mux tout buf_en vdd vss testbuf
 
-* rf trunk from the pad to the switch fingers, and the bridge's ground return
-rrf rf rf_b 0.1
-crf rf vss 100f
-rgnd vss_b vss 0.1
-
-* plate wiring to capbank, 0.3 ohm and 0.1 pF each, strapped plates
-rpa1 ba1 ca1 0.3
-rpa2 ba2 ca2 0.3
-rpa3 ba3 ca3 0.3
-rpa4 ba4 ca4 0.3
-rpb1 bb1 cb1 0.3
-rpb2 bb2 cb2 0.3
-rpb3 bb3 cb3 0.3
-rpb4 bb4 cb4 0.3
-cpa1 ba1 vss 100f
-cpa2 ba2 vss 100f
-cpa3 ba3 vss 100f
-cpa4 ba4 vss 100f
-cpb1 bb1 vss 100f
-cpb2 bb2 vss 100f
-cpb3 bb3 vss 100f
-cpb4 bb4 vss 100f
+* rf trunk, ground return and plate wiring
+xwire rf rf_b vss vss_b ba1 ba2 ba3 ba4 bb1 bb2 bb3 bb4 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 bridge_wiring
 
 * metal3 bottom plates of the mim arrays over substrate, 0.2 mm^2 each
 cbot1 cb1 vss 2.5p
@@ -45,24 +26,24 @@ cbot2 cb2 vss 2.5p
 cbot3 cb3 vss 2.5p
 cbot4 cb4 vss 2.5p
 
-* phase lines, matched in length
-rph1 ph1 ph1_b 20
-rph2 ph2 ph2_b 20
-rph3 ph3 ph3_b 20
-rph4 ph4 ph4_b 20
+* phase lines, matched in length, 80 um of 0.5 um metal2
+rph1 ph1 ph1_b sky130_fd_pr__res_generic_m2 w=0.5 l=80
+rph2 ph2 ph2_b sky130_fd_pr__res_generic_m2 w=0.5 l=80
+rph3 ph3 ph3_b sky130_fd_pr__res_generic_m2 w=0.5 l=80
+rph4 ph4 ph4_b sky130_fd_pr__res_generic_m2 w=0.5 l=80
 cph1 ph1_b vss 20f
 cph2 ph2_b vss 20f
 cph3 ph3_b vss 20f
 cph4 ph4_b vss 20f
 
-* logic wiring
-rlo lo_clk lo_clk_s 20
+* logic wiring, 80 um of 0.5 um metal2
+rlo lo_clk lo_clk_s sky130_fd_pr__res_generic_m2 w=0.5 l=80
 clo lo_clk_s vss 10f
-rcode code code_b 20
+rcode code code_b sky130_fd_pr__res_generic_m2 w=0.5 l=80
 ccode code_b vss 10f
-rrun1 run run_b 20
-rrun2 run run_c 20
-rrun3 run run_s 20
+rrun1 run run_b sky130_fd_pr__res_generic_m2 w=0.5 l=80
+rrun2 run run_c sky130_fd_pr__res_generic_m2 w=0.5 l=80
+rrun3 run run_s sky130_fd_pr__res_generic_m2 w=0.5 l=80
 crun1 run_b vss 10f
 crun2 run_c vss 10f
 crun3 run_s vss 10f

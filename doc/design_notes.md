@@ -92,3 +92,19 @@ In the CI run the worst reading over the six mismatch samples is 14.2 mV at ss_h
 ## Power split as measured
 
 The whole IP draws 6.21 mW at tt with code B (orthogonal bench, last code period), against the 8 mW limit and the plan's 7.3 mW before margin. clockgen takes 0.77 mW in its block bench and the sequencer about 0.10 mW in its own transistor run, which leaves about 5.3 mW for the bridge with its drivers, crowbar and flops.
+
+## A 50 ps step limit moved the figures by more than 0.05 dB
+
+The rf bench was run at tt and ss_hot with the 25 ps limit and with 50 ps (schematic bridge with the kit's wiring models, runs under /work/runs by `signoff sim signoff/olesift.toml rf`). At tt the insertion loss moved from 2.050 to 1.981 dB, the CW rejection from 12.986 to 13.041 dB and the wake from 96.5 to 105.7 ns. At ss_hot the CW rejection moved from 11.137 to 11.223 dB. The CPU time fell by only 5% at tt (2161 to 2060 s) and not at ss_hot (1793 and 1813 s), so the step limit stays at 25 ps on every whole-circuit bench.
+
+## Wiring that follows the res corner costs 0.3 dB at ss_hot
+
+With every wiring resistor on the kit's metal and via models, the CW rejection at ss_hot fell from 11.4 to 11.14 dB in the same run as above (tt: 12.99 dB), since the high res corner at 85 °C raises metal by about 1.3 and vias by up to 2.6.
+
+## The drawn driver inverter had no valid model
+
+The layout drew the 6 µm NMOS of the second RF driver inverter as four 1.5 µm fingers. The kit selects the nfet_01v8 bin by total width, and the 5 to 7 µm bin gives a negative mobility with any finger count above one, at every corner. ngspice stops in its model check, but the sign-off runs skip that check and would have simulated the device with a negative mobility. The NMOS is now 4.8 µm in four fingers, in schematic and layout, and every size and finger count of the extraction passes the model check at tt, ss and ff at -40, 27 and 85 °C. The leading edge of the RF gate is slightly slower, which widens the gap between phases.
+
+## Probes of the drawn bridge
+
+In the extraction the bridge's inner nets are flat (xp1_ga for xp1.ga of the schematic), so the orthogonal bench probes the gates by those names, and its first run with the drawn bridge would have stopped at the save line.
