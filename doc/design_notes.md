@@ -108,3 +108,15 @@ The layout drew the 6 µm NMOS of the second RF driver inverter as four 1.5 µm 
 ## Probes of the drawn bridge
 
 In the extraction the bridge's inner nets are flat (xp1_ga for xp1.ga of the schematic), so the orthogonal bench probes the gates by those names, and its first run with the drawn bridge would have stopped at the save line.
+
+## Drawing the bridge
+
+These came up while drawing the bridge, each found by DRC, LVS or the script's own resistance figures.
+
+- Magic's DRC in batch mode reported no errors on a cell with a deliberate 0.05 µm metal1 gap, because `drc check` only checks inside the box and none was set. The layout is flattened and the box is grown around the top cell before the check, as signoff does.
+- Magic flagged LU.2 (n diffusion more than 15 µm from a p tap) in the switch blocks, although bare p taps sat under every bus. Magic counts only contacted taps, so the tap columns got licons and li.
+- With the finger stripes tied only at their ends into 2 µm buses, the RF switch alone came to about 0.37 Ω, mostly in the stripe-end vias and the 10 µm stripes. Metal3 now covers the half of each finger next to its bus with vias along the stripes, and the drawn path is 0.29 Ω at tt. The cost is about 93 fF from rf to each plate (0.74 pF in all).
+- Each gate bar was plain li, about 170 Ω effective, and the fingers were contacted at one end only, about 24 ps of Elmore delay along a 10 µm finger that a capacitance-only extraction does not show. Both finger ends now have bars strapped in metal3, about 6 ps along a finger.
+- The two MIM units of a path had separate metal4 top plates 0.6 µm apart, so LVS showed one top plate floating. A metal4 bridge now joins them.
+- Moving the gate bars shifted the header's bus, and the stack tying the rail capacitor to it kept its old box and shorted set to vsw, which LVS caught. The stack now takes its box from the header's own geometry.
+- The first order of lines in the centre band gave the phases stubs of 2 to 30 µm. The phase lines now run around the axis in the order ph2, ph1, ph3, ph4, which gives each phase 16 to 19 µm.
