@@ -27,6 +27,10 @@ layout-plot: doc/bridge_layout.png
 doc/bridge_layout.png: build/layout/bridge.gds layout/plot.py
 	$$PYTHON_EXE layout/plot.py
 
+# bridge_rf at tt with six fixed-seed mismatch samples, recorded in doc/design_notes.md
+bridge-mismatch: sequencer layout
+	$(SIGNOFF) sim signoff/bridge.toml bridge_rf --corner tt --samples 6
+
 tables:
 	$(PYTHON) sizing/device_tables.py
 

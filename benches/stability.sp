@@ -146,12 +146,16 @@ if ugf5 < ugf50
   let ugf = ugf5
 end
 let ugfm = ugf / 1e6
+let ugf5m = ugf5 / 1e6
+let ugf50m = ugf50 / 1e6
 let dcgain = gain50[0]
 
 echo phase_margin_deg = $&pm
 echo pm_5p_deg = $&pm5
 echo pm_50p_deg = $&pm50
 echo ugf_mhz = $&ugfm
+echo ugf_5p_mhz = $&ugf5m
+echo ugf_50p_mhz = $&ugf50m
 echo dc_gain_db = $&dcgain
 .endc
 

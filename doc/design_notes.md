@@ -87,7 +87,7 @@ The plan allows 4 core-minutes for a 450 ns whole-circuit transient. The rf benc
 
 ## Test-mode reading margin is thin at ss_hot
 
-In the CI run the worst reading over the six mismatch samples is 14.2 mV at ss_hot against the 15 mV limit (10.5 mV at tt). The uniform 200 mV part reads within 5.4 mV in every sample, so the rest comes from the stepped part, where the reading after each 40 to 80 mV step has 0.9 to 1.25 µs to settle and testbuf needs about 1.1 µs per 50 mV to reach 1 mV at ss_hot. The step levels stay 40 mV apart so that a reading of the wrong path fails by itself. A faster testbuf, or longer read windows at the cost of testmode CPU time, is the next step. Note that the mismatch draw of each sample follows the netlist's device order, so a change anywhere in the circuit moves the worst sample (the first full run read 10.8 mV at ss_hot).
+In the CI run the worst reading over the six mismatch samples is 14.2 mV at ss_hot against the 15 mV limit (10.5 mV at tt). The uniform 200 mV part reads within 5.4 mV in every sample, so the rest comes from the stepped part, where the reading after each 40 to 80 mV step has 0.9 to 1.25 µs to settle and testbuf needs about 1.1 µs per 50 mV to reach 1 mV at ss_hot. The step levels stay 40 mV apart so that a reading of the wrong path fails by itself. A faster testbuf, or longer read windows at the cost of testmode CPU time, is the next step. Note that the mismatch draw of each sample follows the netlist's device order, so a change anywhere in the circuit moves the worst sample (the first full run read 10.8 mV at ss_hot). The next section gives the fix.
 
 ## Power split as measured
 
@@ -120,3 +120,21 @@ These came up while drawing the bridge, each found by DRC, LVS or the script's o
 - The two MIM units of a path had separate metal4 top plates 0.6 µm apart, so LVS showed one top plate floating. A metal4 bridge now joins them.
 - Moving the gate bars shifted the header's bus, and the stack tying the rail capacitor to it kept its old box and shorted set to vsw, which LVS caught. The stack now takes its box from the header's own geometry.
 - The first order of lines in the centre band gave the phases stubs of 2 to 30 µm. The phase lines now run around the axis in the order ph2, ph1, ph3, ph4, which gives each phase 16 to 19 µm.
+
+## testbuf crosses over at 5 MHz or more, and testmode reads within 6 mV
+
+testbuf was rebuilt so that its loop crosses over at 5.6 to 8.4 MHz into either tester load, and an 80 mV step settles to 1 mV in 122 to 172 ns (block deck, benches/blocks/testbuf_tb.sp, schematic at the four corners). The failures on the way were these.
+
+- Sizing the NMOS mirror for offset alone (180/6 µm, about 18 pF on its gate) put its pole near 5.6 MHz, so the loop stalled at 4 to 5 MHz whatever the tail current. The offset now rests on a 640 µm² pair (160/4 µm) and the mirror is 93/3.5 µm.
+- With lvt mirror and output NMOS the open-loop gain was 54 to 58 dB at ff_hot, because 0.69 V at the common source must hold both the pair and the mirror, and an lvt output device at 0.2 V has gm/gds under 40. Regular-Vt NMOS, an L = 4 µm pair and a 0.25 V level shift give 60.8 dB.
+- The level-shift current follows the bias reference, which is highest at ff_hot. With 36 kΩ and 11 µA the shift reached 0.32 V, the mirror left saturation, the gain fell to 38.6 dB and the offset rose to 13 mV. The shift is now sized at ff_hot (43 kΩ, 5.8 µA).
+- Above about 3.5 kΩ of nulling resistance the loop gain with 5 pF stays above one past the zero, and 4.4 kΩ left 12 to 35 degrees. Rz is 2.8 kΩ.
+
+The tail headroom at ss_cold fell from 582 to 537 mV, still far above the 0.1 V that the input pair needs. testbuf draws 562 µA at tt in test mode (745 µA at ff_hot), and a 300 µm hvt header gates the large lvt devices in power-down.
+
+The testmode bench now drives rf through the receiver model and reads 191, 197, 209 and 203 mV on phases 1 to 4 after the uniform 200 mV. Two failures were met.
+
+- Judging path identity by the readings' spread against half of the 6 mV spacing failed a correct circuit at tt (3.3 mV), because the receiver's 100 pF carries each phase's level into the next and pushes plates 1 to 3 mV off their levels. The bench instead requires the stepped readings, taken in level order, to rise by at least 1.5 mV each. A copy with two mux selects swapped read a least gap of -6.8 mV and failed.
+- Plates charge with a time constant near 100 ns from the first ph1, so a reading at 0.8 µs was 0.8 mV low, and each plate ripples about 12 mV peak to peak with its own phase. The first window now opens at 0.9 µs, and every window averages one whole LO cycle.
+
+In hand runs of `signoff sim signoff/olesift.toml testmode` with six samples at each corner, on the schematic bridge, the worst reading was 4.94 mV at tt, 4.59 mV at ss_cold, 4.81 mV at ss_hot and 5.76 mV at ff_hot.
