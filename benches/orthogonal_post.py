@@ -43,7 +43,7 @@ def main():
         names = [f"{gate}{path}" for path in range(1, 5) for gate in ("ga", "gb", "gpa", "gpb")]
         gates = rf.read_waveforms(folder / "orthogonal_gates.txt", names)
         make, brake, swaps = rf.switch_margins(gates, vdd, grid)
-        gap, overlap = rf.phase_gap_and_overlap(gates, vdd, CONDUCTION_THRESHOLD, grid)
+        gap, overlap = rf.phase_gap_and_overlap(gates, vdd, CONDUCTION_THRESHOLD, start)
     except (rf.MeasureError, OSError, KeyError) as error:
         print(f"orthogonal post failed: {error}", file=sys.stderr)
         return 1

@@ -210,3 +210,20 @@ def phase_gap_and_overlap(gates, vdd, threshold, after):
     gap = float(np.min(phase_separations(gates, vdd / 2, after)))
     overlap = float(-np.min(phase_separations(gates, threshold, after)))
     return gap, overlap
+
+
+def wake_make_margin(gates, vdd, run):
+    """Least time by which a path's first plate make after run precedes its first rf switch turn-on.
+
+    switch_margins looks forward from each make edge, so a switch that conducts before the driver
+    rail has made its plate is seen only here.
+    """
+    margins = []
+    for path in range(1, 5):
+        time, gate = gates[f"ga{path}"]
+        gate = np.maximum(gate, gates[f"gb{path}"][1])
+        makes = [edge for plate in ("gpa", "gpb") for edge in crossings(time, gates[f"{plate}{path}"][1], vdd / 2) if edge > run]
+        if not makes:
+            raise MeasureError(f"no plate of path {path} is made after run")
+        margins.append(first_edge_after(time, gate, vdd / 2, run) - min(makes))
+    return min(margins)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Merges the parallel fingers in Magic's extraction of the bridge into one device each and
-keeps every capacitor: build/layout/magic/bridge.spice -> build/layout/bridge_extracted.spice.
+keeps every capacitor of 1 fF or more: build/layout/magic/bridge.spice -> build/layout/bridge_extracted.spice.
 The source comes from 'signoff extract layout/magic_netlist.toml bridge --to build/layout/magic'."""
 
 import os
@@ -12,6 +12,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCE = os.path.join(ROOT, "build", "layout", "magic", "bridge.spice")
 TARGET = os.path.join(ROOT, "build", "layout", "bridge_extracted.spice")
 SUMMED = ("w", "ad", "as", "pd", "ps")
+
+# about 870 couplings under 1 fF hold 1.3% of the capacitance and slowed the 20 MHz testmode run eightfold
+SMALLEST_CAP = 1e-15
 
 
 def joined_lines(text):
@@ -38,7 +41,7 @@ def merge(text):
     if not any(line.lower().startswith(".subckt bridge ") for line in lines):
         raise ValueError("no .subckt bridge in the extraction")
     devices = OrderedDict()
-    head, tail, caps, others = [], [], [], []
+    head, tail, caps, others, dropped = [], [], [], [], []
     inside = False
     for line in lines:
         words = line.split()
@@ -64,11 +67,15 @@ def merge(text):
                 entry[name] += number(params.get(name, "0"))
             entry["nf"] += int(number(params.get("nf", "1")))
         elif line.startswith("C"):
-            caps.append(line)
+            if number(words[3]) >= SMALLEST_CAP:
+                caps.append(line)
+            else:
+                dropped.append(number(words[3]))
         elif line.strip():
             others.append(line)
 
-    out = head[:1] + ["* parallel fingers merged by layout/merge_fingers.py; capacitors as Magic extracted them"]
+    note = f"* parallel fingers merged by layout/merge_fingers.py; {len(dropped)} capacitors under 1 fF ({sum(dropped) * 1e15:.1f} fF) dropped, the rest as Magic extracted them"
+    out = head[:1] + [note]
     out += head[1:]
     for k, ((model, gate, bulk, drain, source, length), entry) in enumerate(devices.items()):
         sizes = " ".join(f"{name}={entry[name]:.6g}" for name in ("ad", "pd", "as", "ps", "w"))

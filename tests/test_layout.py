@@ -118,3 +118,18 @@ def test_merge_refuses_garbled_netlists():
         merge_fingers.merge("* nothing here\n")
     with pytest.raises(ValueError):
         merge_fingers.merge(".subckt bridge rf vss\nX0 rf g rf vss sky130_fd_pr__nfet_01v8 w=ten l=0.15\n.ends\n")
+
+
+def test_merge_drops_only_capacitors_under_a_femtofarad():
+    text = "\n".join([
+        "* test",
+        ".subckt bridge rf a vss",
+        "X0 rf g a vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=10 l=0.15",
+        "C0 rf vss 1.5e-15",
+        "C1 rf a 0.5e-15",
+        "C2 a vss 2.0e-15",
+        ".ends bridge",
+    ])
+    merged, devices, caps = merge_fingers.merge(text)
+    assert caps == 2
+    assert "C1 " not in merged and "C0 " in merged and "C2 " in merged

@@ -276,3 +276,26 @@ def test_phase_gap_without_edges_fails():
     flat = {f"{gate}{path}": (time, np.zeros_like(time)) for path in range(1, 5) for gate in ("ga", "gb")}
     with pytest.raises(rf.MeasureError, match="no rf gate edge"):
         rf.phase_gap_and_overlap(flat, 1.8, 0.5, 0.0)
+
+
+@pytest.mark.parametrize("late_path", [1, 4])
+def test_wake_make_margin_sees_a_plate_made_after_its_switch(late_path):
+    # plates made at 1.0 ns, or 2.8 ns on one path, and rf switches on at 2.0 + path * 0.5 ns
+    time = np.arange(0, 6e-9, 1e-12)
+    gates = {}
+    for path in range(1, 5):
+        make = 2.8e-9 if path == late_path else 1.0e-9
+        gates[f"ga{path}"] = (time, np.where(time > 2.0e-9 + path * 0.5e-9, 1.8, 0.0))
+        gates[f"gb{path}"] = (time, np.zeros_like(time))
+        gates[f"gpa{path}"] = (time, np.zeros_like(time))
+        gates[f"gpb{path}"] = (time, np.where(time > make, 1.8, 0.0))
+    expected = 2.0e-9 + late_path * 0.5e-9 - 2.8e-9
+    assert rf.wake_make_margin(gates, 1.8, 0.5e-9) == pytest.approx(expected, abs=2e-12)
+
+
+def test_wake_make_margin_without_a_make_fails():
+    time = np.arange(0, 6e-9, 1e-12)
+    gates = {f"{gate}{path}": (time, np.where(time > 3e-9, 1.8, 0.0) if gate == "ga" else np.zeros_like(time))
+             for path in range(1, 5) for gate in ("ga", "gb", "gpa", "gpb")}
+    with pytest.raises(rf.MeasureError):
+        rf.wake_make_margin(gates, 1.8, 0.5e-9)

@@ -1,10 +1,9 @@
 clockgen block bench
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
 .include ../../circuits/clockgen.spice
 
-.param vsup=1.8
-.csparam vsup={vsup}
+.param vdd=1.8
+.csparam vsup={vdd}
 .param fck=867.84e6
 .param tck={1/fck}
 .param tdel=200p
@@ -15,15 +14,15 @@ clockgen block bench
 .csparam tck={tck}
 .csparam t_off={t_off}
 
-vvdd vdd 0 {vsup}
+vvdd vdd 0 {vdd}
 vvss vss 0 0
 
 * clock from 50 ohm with 50 ps edges, en midway between ckp edges
-vckp ckp_source 0 pulse(0 {vsup} {tdel} 50p 50p {tck/2 - 50p} {tck})
-vckn ckn_source 0 pulse({vsup} 0 {tdel} 50p 50p {tck/2 - 50p} {tck})
+vckp ckp_source 0 pulse(0 {vdd} {tdel} 50p 50p {tck/2 - 50p} {tck})
+vckn ckn_source 0 pulse({vdd} 0 {tdel} 50p 50p {tck/2 - 50p} {tck})
 rckp ckp_source ckp 50
 rckn ckn_source ckn 50
-ven en 0 pulse(0 {vsup} {t_on - 25p} 50p 50p {t_off - t_on - 50p} 1)
+ven en 0 pulse(0 {vdd} {t_on - 25p} 50p 50p {t_off - t_on - 50p} 1)
 
 xdut ckp ckn en ph1 ph2 ph3 ph4 lo_clk run vdd vss clockgen
 
@@ -108,6 +107,7 @@ let width_min = 1
 let width_max = -1
 let offset_min = 1
 let offset_max = -1
+let overlap_max = -1
 let edge_max = 0
 let lo_skew_max = 0
 let cycle = 0
@@ -133,6 +133,39 @@ while cycle < 8
   meas tran fall4 when v(ph4)=$&vh fall=1 td=$&rise4
   meas tran rise1_next when v(ph1)=$&vh rise=1 td=$&fall1
   meas tran lo_rise when v(lo_clk)=$&vh rise=1 td=$&ts
+  * overlap above 0.5 v, where the rf switches start to conduct
+  let on1 = -1
+  let on2 = -1
+  let on3 = -1
+  let on4 = -1
+  let off1 = -1
+  let off2 = -1
+  let off3 = -1
+  let off4 = -1
+  let on1_next = -1
+  meas tran on1 when v(ph1)=0.5 rise=1 td=$&ts
+  meas tran off1 when v(ph1)=0.5 fall=1 td=$&on1
+  meas tran on2 when v(ph2)=0.5 rise=1 td=$&ts
+  meas tran off2 when v(ph2)=0.5 fall=1 td=$&on2
+  meas tran on3 when v(ph3)=0.5 rise=1 td=$&ts
+  meas tran off3 when v(ph3)=0.5 fall=1 td=$&on3
+  meas tran on4 when v(ph4)=0.5 rise=1 td=$&ts
+  meas tran off4 when v(ph4)=0.5 fall=1 td=$&on4
+  meas tran on1_next when v(ph1)=0.5 rise=1 td=$&off1
+  if on1 < 0 or on2 < 0 or on3 < 0 or on4 < 0 or on1_next < 0
+    let failed = failed + 1
+  end
+  if off1 < 0 or off2 < 0 or off3 < 0 or off4 < 0
+    let failed = failed + 1
+  end
+  let overlaps = vector(4)
+  let overlaps[0] = off1 - on2
+  let overlaps[1] = off2 - on3
+  let overlaps[2] = off3 - on4
+  let overlaps[3] = off4 - on1_next
+  if vecmax(overlaps) > overlap_max
+    let overlap_max = vecmax(overlaps)
+  end
   if rise1 < 0 or rise2 < 0 or rise3 < 0 or rise4 < 0 or rise1_next < 0 or lo_rise < 0
     let failed = failed + 1
   end
@@ -255,6 +288,8 @@ echo "gap23_ps = $&gap23_ps"
 echo "gap34_ps = $&gap34_ps"
 echo "gap41_ps = $&gap41_ps"
 echo "overlap = $&overlap"
+let overlap_05_ps = overlap_max*1e12
+echo "overlap_05_ps = $&overlap_05_ps"
 echo "width_spread_ps = $&width_spread_ps"
 echo "width_mean_ps = $&width_mean_ps"
 echo "rise_offset_spread_ps = $&rise_offset_spread_ps"
@@ -271,6 +306,7 @@ echo "run_rise_ns = $&run_rise_ns"
 echo "run_fall_ps = $&run_fall_ps"
 echo "idd_off_ua = $&idd_off_ua"
 echo "off_output_max_v = $&out_max"
+echo "supply_v = $&vsup"
 echo "measure_failures = $&failed"
 
 * 20 MHz test clock
