@@ -95,7 +95,7 @@ The whole IP draws 6.21 mW at tt with code B (orthogonal bench, last code period
 
 ## A 50 ps step limit moved the figures by more than 0.05 dB
 
-The rf bench was run at tt and ss_hot with the 25 ps limit and with 50 ps (schematic bridge with the kit's wiring models, runs under /work/runs by `signoff sim signoff/olesift.toml rf`). At tt the insertion loss moved from 2.050 to 1.981 dB, the CW rejection from 12.986 to 13.041 dB and the wake from 96.5 to 105.7 ns. At ss_hot the CW rejection moved from 11.137 to 11.223 dB. The CPU time fell by only 5% at tt (2161 to 2060 s) and not at ss_hot (1793 and 1813 s), so the step limit stays at 25 ps on every whole-circuit bench.
+The rf bench was run at tt and ss_hot with the 25 ps limit and with 50 ps (schematic bridge with the kit's wiring models, hand runs of `signoff sim signoff/olesift.toml rf` in copies of the tree with the step changed). At tt the insertion loss moved from 2.050 to 1.981 dB, the CW rejection from 12.986 to 13.041 dB and the wake from 96.5 to 105.7 ns. At ss_hot the CW rejection moved from 11.137 to 11.223 dB. The CPU time fell by only 5% at tt (2161 to 2060 s) and not at ss_hot (1793 and 1813 s), so the step limit stays at 25 ps on every whole-circuit bench.
 
 ## Wiring that follows the res corner costs 0.3 dB at ss_hot
 
@@ -138,3 +138,62 @@ The testmode bench now drives rf through the receiver model and reads 191, 197, 
 - Plates charge with a time constant near 100 ns from the first ph1, so a reading at 0.8 µs was 0.8 mV low, and each plate ripples about 12 mV peak to peak with its own phase. The first window now opens at 0.9 µs, and every window averages one whole LO cycle.
 
 In hand runs of `signoff sim signoff/olesift.toml testmode` with six samples at each corner, on the schematic bridge, the worst reading was 4.94 mV at tt, 4.59 mV at ss_cold, 4.81 mV at ss_hot and 5.76 mV at ff_hot.
+
+## The drawn retime flop is too slow for path 3
+
+The first whole-circuit runs on the drawn bridge read 3.5 dB of insertion loss at tt and 2 dB of CW rejection at ss_hot (rf bench, extraction with every capacitor), and bridge_rf on the extraction reads 11.67 dB at tt and 9.06 dB at ss_hot. Reading the applied code from the gate waveforms showed one path that takes one of the two code edges a LO cycle late (path 1 in the whole circuit, path 4 in bridge_rf). A 120 ns bridge_rf run with the code flops' outputs saved found the cause. The retime flop (kit dfsbp_1, 1 µm hvt pull-up) drives r through about 150 fF of drawn wiring to the four path flops, so r rises 1.53 ns after ph3 at tt (falls 0.74 ns after), against 0.44 ns on the schematic. Path 3 samples r on ph4, a quarter LO cycle (576 ps) after ph3, and so misses the rising edge. On the schematic the same edge arrives 136 ps before ph4, which is already thin for the slow corners. The fix is a strong driver on r in the drawn bridge (a buffer beside the retime flop, or a flop with more drive and a shorter r line), which changes both the layout and the schematic. Until it is made, the whole circuit simulates the bridge's schematic, and bridge_rf's row stands in signoff/pending with its figure.
+
+The extraction also widens the gap between adjacent RF gates at VDD/2 from 36 to 55 ps at tt and from 45 to 72 ps at ss_hot (bridge_rf), which costs about 0.8 dB. The drawn driver chain carries its wiring capacitance and the 4.8 µm NMOS of the second inverter (see above), both of which slow the leading edge of the RF gate.
+
+## Testmode ran eight times slower on the extraction
+
+With the drawn bridge, one testmode sample passed 30 minutes of CPU where the schematic takes about 3.5 minutes. 300 ns slices of the same deck took 242 s with the extraction, 37 s with the schematic bridge, 60 s with the extraction's capacitors removed, and 40 s with only the capacitors under 1 fF removed (874 of 1,144, 1.3% of the capacitance). The wiring include and the integration method (gear took 288 s) were not the cause. layout/merge_fingers.py now drops the couplings under 1 fF and says so in the netlist it writes.
+
+## Path 1 conducts before its plate is made after a wake
+
+bridge_rf prints wake_make_margin_ps, the least time from a path's first plate make after run to its first RF switch turn-on. It is negative at every corner (-275 ps at tt, -334 ps at ss_hot, -120 ps at ff_hot on the schematic), and a hand whole-circuit wake at tt agrees (-278 ps on path 1, +101 ps on path 2). The driver rail rises about 1.1 ns after run and the plate gates follow about 1.5 ns after run, but the first ph1 comes 0.74 ns after run. The capacitors were reset to zero during the sleep, so the first phase only charges a floating plate, and the wake time is not affected (96 to 115 ns). The orthogonal bench's make margin counts from the chip grid and does not see it. Either the header must come up sooner after run or clockgen's run-to-ph1 latency must grow by one ckp period. Neither was changed in this step.
+
+## Crossed corners
+
+Each block's shortest bench was run once at crossings of the specification's ranges, outside CI (schematic, hand configurations with these corners under build/). X1 is ss at -40 °C and 1.9 V with high res and cap, X2 ff at 85 °C and 1.7 V with low res and cap, X3 ff at -40 °C and 1.9 V with low res and cap, X4 ss transistors with low res and cap at 1.7 V and 85 °C, and X5 ff transistors with high res and cap at 1.9 V and 85 °C.
+
+clockgen (benches/blocks/clockgen_tb.sp, under signoff; X4 and X5 equal ss_hot and ff_hot because clockgen has no resistor or capacitor):
+
+| corner | gap at VDD/2 (ps) | overlap above 0.5 V (ps) | lo_clk after ph3 (ps) | wake latency (ckp periods) |
+|---|---|---|---|---|
+| tt | 5.3 to 7.8 | 21.3 | 24.8 | 2 |
+| ss_cold | 2.9 to 5.6 | 23.4 | 32.6 | 2 |
+| ss_hot, X4 | 7.5 to 10.1 | 20.3 | 31.1 | 2 |
+| ff_hot, X5 | 7.0 to 9.1 | 20.7 | 21.8 | 2 |
+| X1 | -0.8 to 1.4 | 26.8 | 24.9 | 2 |
+| X2 | 11.1 to 13.2 | 14.8 | 25.5 | 2 |
+| X3 | 3.5 to 5.2 | 16.8 | 20.4 | 2 |
+
+The bridge with capbank (bridge_rf on the schematic bridge, phases with the tt gap unless noted):
+
+| crossing | CW rejection (dB) | insertion loss (dB) | make (ps) | break (ps) | RF gate gap / overlap (ps) |
+|---|---|---|---|---|---|
+| X1 | 14.00 | 2.05 | 103.5 | 485.8 | 35.0 / 4.3 |
+| X1 with clockgen's X1 gap (-0.8 ps) | 14.15 | 2.16 | 104.3 | 478.1 | 27.9 / 12.6 |
+| X2 | 12.13 | 1.92 | 257.1 | 453.4 | 38.8 / 0.4 |
+| X3 | 14.51 | 2.17 | 388.8 | 352.3 | 29.6 / 4.4 |
+| X4 | 10.74 | 2.05 | 99.4 | 628.2 | 44.7 / -0.8 |
+| X5 | 12.63 | 2.01 | 260.2 | 402.4 | 36.2 / 5.8 |
+
+testbuf (stability bench and its DC figures, schematic):
+
+| crossing | phase margin 5 pF / 50 pF (deg) | crossover 5 pF / 50 pF (MHz) | headroom out / tail (mV) | offset (mV) | gain (dB) |
+|---|---|---|---|---|---|
+| X1 | 95.0 / 69.4 | 10.8 / 10.4 | 114 / 707 | -0.04 | 71.9 |
+| X2 | 82.2 / 66.3 | 6.50 / 6.28 | 82 / 727 | -0.71 | 60.9 |
+| X3 | 85.7 / 62.3 | 12.4 / 11.8 | 110 / 787 | -0.18 | 69.8 |
+| X4 | 82.0 / 62.1 | 7.96 / 7.55 | 83 / 618 | -0.24 | 66.3 |
+| X5 | 87.9 / 75.0 | 4.93 / 4.87 | 83 / 931 | -0.60 | 61.7 |
+
+The powerdown bench read 0.570 µA at X2, 0.381 µA at X3 and 0.640 µA at X5 (limit 5 µA).
+
+No crossing misses a row. Two findings stand. At X1 clockgen's phases overlap by 0.8 ps at VDD/2, and with that timing the RF gates overlap by 12.6 ps above 0.5 V against the 10 ps budget, while the rejection and the loss stay well inside their rows. Narrowing the phase NAND's NMOS from 2 to 1.8 µm moved X1 to +1.7 ps and tt to 10.3 ps in hand runs, but it shifts every corner by about 5 ps and was not taken in this step. X4 reads 10.74 dB, 0.36 dB below ss_hot, which is more than the 0.2 dB that R12 estimated for the low MIM value and still above the 10.5 dB budget. X5 crosses over at 4.9 MHz, just under testbuf's own 5 MHz aim for the locked corners.
+
+## bridge_rf on the schematic and its mismatch run
+
+On the schematic bridge, bridge_rf reads 12.91 dB of CW rejection and 2.00 dB of loss at tt, 11.10 and 1.78 dB at ss_hot, and 12.56 and 2.03 dB at ff_hot, with 390 to 465 s of CPU per corner on the loaded machine. Six fixed-seed mismatch samples at tt (`signoff sim signoff/bridge.toml bridge_rf --schematic --corner tt --samples 6`) gave 12.82 to 12.96 dB of CW rejection (sigma 0.060 dB), 1.99 to 2.04 dB of loss, make margins of 166 to 179 ps, break margins of 444 to 459 ps and RF gate overlaps of 4.4 to 7.2 ps. `make bridge-mismatch` runs the same on the extraction, which was not run in this step.
