@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/olesift.toml
 
-.PHONY: all sequencer layout layout-plot bridge-mismatch tables test rf check signoff clean
+.PHONY: all sequencer layout extraction layout-plot bridge-mismatch tables test rf check signoff clean
 
 all: sequencer layout
 
@@ -12,8 +12,10 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv rtl/synth.tcl rtl/netlist.py
 	TMPDIR=/tmp yosys -q -c rtl/synth.tcl
 	$(PYTHON) rtl/netlist.py build/sequencer/sequencer.json $@
 
-# drawn bridge, its wiring include and its extraction with the fingers merged
-layout: build/layout/bridge_extracted.spice
+# drawn bridge and its wiring include, then its extraction with the fingers merged
+layout: build/layout/bridge_wiring.spice
+
+extraction: build/layout/bridge_extracted.spice
 
 build/layout/bridge.gds build/layout/bridge_wiring.spice: layout/bridge.py
 	$(PYTHON) layout/bridge.py
@@ -28,8 +30,8 @@ doc/bridge_layout.png: build/layout/bridge.gds layout/plot.py
 	$$PYTHON_EXE layout/plot.py
 
 # bridge_rf at tt with six fixed-seed mismatch samples, recorded in doc/design_notes.md
-bridge-mismatch: sequencer layout
-	$(SIGNOFF) sim signoff/bridge.toml bridge_rf --corner tt --samples 6
+bridge-mismatch: sequencer extraction
+	$(SIGNOFF) sim layout/bridge.toml bridge_rf --corner tt --samples 6
 
 tables:
 	$(PYTHON) sizing/device_tables.py

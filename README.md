@@ -54,6 +54,15 @@ Run the rf bench at the typical corner, which prints the insertion loss, CW reje
 
     make rf
 
+Draw the bridge, write its wiring include and merge the fingers of its extraction (build/layout/), or draw the layout plot in doc/ (needs `$PYTHON_EXE` with the klayout module):
+
+    make layout
+    make layout-plot
+
+Run bridge_rf on the drawn bridge at tt with six fixed-seed mismatch samples, a run recorded in doc/design_notes.md rather than a CI row:
+
+    make bridge-mismatch
+
 Run the project's tests and then every sign-off configuration in signoff/, as CI does:
 
     make check
@@ -77,14 +86,15 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | folder | contents |
 |---|---|
-| circuits/ | one subcircuit per block, and olesift.spice, the top level with its estimated wire loads |
+| circuits/ | one subcircuit per block, and olesift.spice, the top level with its estimated wire loads on the kit's metal resistor models |
 | rtl/ | sequencer.sv, its Yosys script and the writer of its SPICE netlist |
+| layout/ | bridge.py, which draws the bridge and writes its drawn wiring resistance, the finger merger of its extraction, and the layout plot |
 | benches/ | the ngspice benches, the rf command bench and the RF measurement (rfmeasure.py) |
-| benches/blocks/ | hand-run block decks for clockgen and testbuf |
+| benches/blocks/ | block decks for clockgen and testbuf |
 | sizing/ | device_tables.py and the gm/ID, switch and inverter tables it writes |
-| signoff/ | the sign-off configuration, its locked limits and the list of open items |
-| doc/ | design notes and the design review table |
-| tests/ | unit tests of the measurement code and of the configuration |
+| signoff/ | the two sign-off configurations, their locked limits and the list of open items |
+| doc/ | design notes, the design review table and the layout plot |
+| tests/ | unit tests of the measurement and layout code, and the planted faults |
 
 ## CPU time
 
