@@ -98,15 +98,16 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## CPU time
 
-CPU time of one run at tt, from `/usr/bin/time signoff sim signoff/olesift.toml BENCH --corner tt` while other runs shared the 8-core machine, and of the whole CI run (`bash .ci/run` in a fresh clone, with `signoff run` on 8 workers).
+Simulated time and CPU of each bench at tt, each from `/usr/bin/time signoff sim signoff/olesift.toml BENCH --corner tt` (or `signoff/bridge.toml` for bridge_rf) while other runs kept the 8-core machine loaded, and of the whole CI run (`bash .ci/run` in a fresh clone, `signoff run` on 8 workers).
 
-| run | simulated time | CPU |
+| run | simulated time | CPU at tt |
 |---|---|---|
-| rf | 850 ns matched with two wakes, then 300 ns CW | 1147 s |
-| orthogonal | 450 ns code B, then 350 ns each of C and A | 1127 s |
-| testmode, one sample (the row runs 6 at each of 4 corners) | 7.3 µs at a 20 MHz clock | 302 s |
-| powerdown | 430 ns and a DC point | 263 s |
+| rf | 850 ns matched with two wakes, then 300 ns CW | 2,161 s (schematic bridge) |
+| orthogonal | 400 ns code B, then 300 ns each of C and A | 2,032 s (drawn bridge's extraction) |
+| testmode, one sample (the row runs 6 at each of 4 corners) | 2.925 µs at a 20 MHz clock | 200 to 230 s |
+| powerdown | 430 ns and a DC point | about 450 s |
 | stability | AC and DC points | 2 s |
-| whole CI run | every bench at 4 corners, 24 testmode samples | 13,535 s CPU, 33 min wall |
+| bridge_rf (layout/bridge.toml, by hand) | 500 ns matched, then 300 ns CW | 605 s (extraction) |
+| whole CI run of 511037e (bridge.toml and olesift.toml) | every bench at its corners, 24 testmode samples | 25,166 s CPU, 65 min wall |
 
-A 450 ns whole-circuit transient costs about 7.5 core-minutes, against the 4 core-minutes of the plan (doc/design_notes.md), and the CI run exceeds the 30-minute aim.
+This machine ran a whole-circuit transient at about 1.9 core-seconds per simulated ns under full load, against 1.0 on the machine of the first CI run. At the first run's rates the benches of signoff/olesift.toml come to about 13,000 core-seconds (rf 4,600, orthogonal 4,000, testmode 2,900, powerdown 840, the rest about 700), which misses the 12,500 core-second aim by about 4%, because the 50 ps step limit that the plan counted on moved the figures by more than 0.05 dB and saved at most 5% (doc/design_notes.md). rf and orthogonal set `minutes` to 90 and 80, about twice their slowest runs here (42 and 35 minutes). The CI run here took 65 minutes, over the 30-minute aim and inside CI's 120 minutes.

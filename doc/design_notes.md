@@ -200,4 +200,4 @@ On the schematic bridge, bridge_rf reads 12.91 dB of CW rejection and 2.00 dB of
 
 ## The kit flop failed the whole circuit at the slow corners
 
-The drawing placed the kit's dfsbp_1 for the retime flop and the four path flops, and the schematic was changed to the same cells so that LVS would match. In the fresh-clone CI run of that commit (71a7f36 with its test fix, 419 core-minutes, 65 minutes wall), every row passed at tt and ff_hot (rf 12.83 and 12.76 dB, orthogonal 12.77 and 12.54 dB, testmode 5.54 mV at worst over the 24 samples, phase margin 65.1 degrees at worst), and orthogonal passed at ss_cold and ss_hot (12.62 and 10.46 dB). The rf bench failed at ss_cold and ss_hot, because the matched envelope did not settle. The cause is the one found on the drawn bridge above: the kit flop's rising r edge comes 0.44 ns after ph3 at tt on the schematic, only 136 ps before path 3 samples it on ph4, and at the slow corners it comes after. The schematic therefore keeps its own flops (0.2 ns from ph3 to r), the drawing no longer matches it, and the drawn bridge's configuration was moved to layout/bridge.toml, which is run by hand. The second RF driver inverter also went back to its 6 µm NMOS in one finger, since the 4.8 µm that the drawing's fingers need widened the gap at VDD/2 to 59 ps at ss_hot (orthogonal bench in the same CI run).
+The drawing placed the kit's dfsbp_1 for the retime flop and the four path flops, and the schematic was changed to the same cells so that LVS would match. In the fresh-clone CI run of that commit (511037e, 419 core-minutes, 65 minutes wall), every row passed at tt and ff_hot (rf 12.83 and 12.76 dB, orthogonal 12.77 and 12.54 dB, testmode 5.54 mV at worst over the 24 samples, phase margin 65.1 degrees at worst), and orthogonal passed at ss_cold and ss_hot (12.62 and 10.46 dB). The rf bench failed at ss_cold and ss_hot, because the matched envelope did not settle. The cause is the one found on the drawn bridge above: the kit flop's rising r edge comes 0.44 ns after ph3 at tt on the schematic, only 136 ps before path 3 samples it on ph4, and at the slow corners it comes after. The schematic therefore keeps its own flops, which met every corner in the CI run of the first whole circuit, the drawing no longer matches it, and the drawn bridge's configuration was moved to layout/bridge.toml, which is run by hand. The second RF driver inverter also went back to its 6 µm NMOS in one finger, since the 4.8 µm that the drawing's fingers need widened the gap at VDD/2 to 59 ps at ss_hot (orthogonal bench in the same CI run).
