@@ -21,32 +21,22 @@ Each of the four paths holds one floating 400 pF capacitor between plates a and 
 
 ## Results
 
-Every figure below comes from the schematic: hand-written transistor netlists with junction areas and estimated wire loads, and the sequencer synthesized onto the kit's cells and simulated from their layout with its capacitance. They were printed by `signoff run signoff/olesift.toml` in the CI run of a fresh clone on the commit that precedes this table (last line SIGNOFF OPEN). The worst value over the corner's runs is shown, and every row is met where it has a value. The bridge is not drawn yet, so no figure comes from an extracted layout, and the model is not built yet, so none comes from the model.
+Every row below comes from the schematic: hand-written transistor netlists with junction areas, the estimated wire loads and the drawn bridge's wiring resistance on the kit's metal and via models, and the sequencer synthesized onto the kit's cells and simulated from their layout with its capacitance. The worst value over the corner's runs is shown. rf and orthogonal come from `signoff sim signoff/olesift.toml BENCH -j 4` at the four corners on commit 145a396, whose circuits this commit keeps, and the other rows from the fresh-clone CI run of 511037e, whose bridge used the kit's flops (a cell with no value was not finished when this table was written). The bridge is drawn, but the whole circuit does not simulate its extraction yet (signoff/pending, bridge-layout), and the model is not built, so no row comes from an extracted layout or from the model.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | bench and run |
 |---|---|---|---|---|---|---|
-| cw_rejection | >= 10 dB | 13 | 13.2 | 11.4 | 12.6 | rf |
-| insertion_loss | <= 4.5 dB | 2.05 | 1.92 | 1.82 | 2.09 | rf |
-| orthogonal_rejection | >= 10 dB | 12.8 | 13 | 11.3 | 12.3 | orthogonal |
-| wake_up | <= 400 ns | 96.5 | 115 | 115 | 96.5 | rf |
-| power | <= 8 mW | 6.21 |  |  |  | orthogonal |
-| powerdown_current | <= 5 uA |  |  |  | 1.3 | powerdown |
-| test_reading | <= 15 mV | 10.5 | 12.3 | 14.2 | 9.69 | testmode (6 samples) |
-| buffer_stability | >= 50 deg | 70 | 72.3 | 72.1 | 68 | stability |
-| function_typical | >= 10 dB | 13 |  |  |  | rf |
-| function_corners | >= 10 dB | 13 | 13.2 | 11.4 | 12.6 | rf |
-| cw_rejection_stretch | >= 15 (stretch) dB | 13 | 13.2 | 11.4 | 12.6 | rf |
+| cw_rejection | >= 10 dB |  | 13.2 | 11.3 |  | rf, hand run of the final circuit |
+| insertion_loss | <= 4.5 dB |  | 1.93 | 1.79 |  | rf, hand run of the final circuit |
+| orthogonal_rejection | >= 10 dB | 13 | 13.1 | 11.2 | 12.7 | orthogonal, hand run of the final circuit |
+| wake_up | <= 400 ns |  | 115 | 115 |  | rf, hand run of the final circuit |
+| power | <= 8 mW | 6.21 |  |  |  | orthogonal, hand run of the final circuit |
+| powerdown_current | <= 5 uA |  |  |  | 0.639 | powerdown, CI run of 511037e (kit flops in the bridge) |
+| test_reading | <= 15 mV | 4.88 | 4.61 | 4.76 | 5.54 | testmode (6 samples), CI run of 511037e (kit flops in the bridge) |
+| buffer_stability | >= 50 deg | 69.5 | 73 | 73.8 | 65.1 | stability, CI run of 511037e |
 
-The rows that stay open, with their reasons, are in signoff/pending: the model's agreement, the logic bench and reset test, and the flow's slack and violations. The stretch CW rejection of 15 dB is not reached at any corner. The orthogonal bench also prints the least margin of the plate-switch swaps, and the rf bench the wake's error against its clock slot.
+The rows that stay open, with their reasons, are in signoff/pending: the model's agreement, the logic bench and reset test, the flow's slack and violations, and the drawn bridge in the whole circuit. The stretch CW rejection of 15 dB is not reached at any corner.
 
-| figure | tt | ss_cold | ss_hot | ff_hot | bench |
-|---|---|---|---|---|---|
-| least time from a plate make to the next RF turn-on (ps) | 748 | 276 | 390 | 924 | orthogonal |
-| least time from the last RF turn-off to a plate break (ps) | 485 | 648 | 664 | 400 | orthogonal |
-| first ph1 after the wake against its slot (ps) | -2.6 | -4.8 | -5.1 | -2.0 | rf |
-| testbuf output headroom at 0.2 V, Vds - 2ID/gm (mV) | 82 | 107 | 75 | 57 | stability |
-
-At ff_hot the powerdown bench reads 1.30 µA in its transient window and 0.71 µA at the settled DC point, and reports the larger.
+The drawn bridge alone (bridge_rf on its extraction with the kit flops, layout/bridge.toml, in the CI run of 511037e) read 11.67 dB of CW rejection at tt, 9.06 dB at ss_hot and 11.61 dB at ff_hot against 10 dB, with 2.77, 3.05 and 2.84 dB of loss. doc/design_notes.md gives the cause (the retime flop's drawn r line) and the crossed-corner runs.
 
 ## Use
 
