@@ -21,14 +21,14 @@ Each of the four paths holds one floating 400 pF capacitor between plates a and 
 
 ## Results
 
-Every row below comes from the schematic: hand-written transistor netlists with junction areas, the estimated wire loads and the drawn bridge's wiring resistance on the kit's metal and via models, and the sequencer synthesized onto the kit's cells and simulated from their layout with its capacitance. The worst value over the corner's runs is shown. rf and orthogonal come from `signoff sim signoff/olesift.toml BENCH -j 4` at the four corners on commit 145a396, whose circuits this commit keeps, and the other rows from the fresh-clone CI run of 511037e, whose bridge used the kit's flops (a cell with no value was not finished when this table was written). The bridge is drawn, but the whole circuit does not simulate its extraction yet (signoff/pending, bridge-layout), and the model is not built, so no row comes from an extracted layout or from the model.
+Every row below comes from the schematic: hand-written transistor netlists with junction areas, the estimated wire loads and the drawn bridge's wiring resistance on the kit's metal and via models, and the sequencer synthesized onto the kit's cells and simulated from their layout with its capacitance. The worst value over the corner's runs is shown. rf and orthogonal come from `signoff sim signoff/olesift.toml BENCH -j 4` at the four corners on commit 145a396, whose circuits this commit keeps, and the other rows from the fresh-clone CI run of 511037e, whose bridge used the kit's flops. The bridge is drawn, but the whole circuit does not simulate its extraction yet (signoff/pending, bridge-layout), and the model is not built, so no row comes from an extracted layout or from the model.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench and run |
 |---|---|---|---|---|---|---|
-| cw_rejection | >= 10 dB |  | 13.2 | 11.3 |  | rf, hand run of the final circuit |
-| insertion_loss | <= 4.5 dB |  | 1.93 | 1.79 |  | rf, hand run of the final circuit |
+| cw_rejection | >= 10 dB | 13.2 | 13.2 | 11.3 | 13 | rf, hand run of the final circuit |
+| insertion_loss | <= 4.5 dB | 2.03 | 1.93 | 1.79 | 2.07 | rf, hand run of the final circuit |
 | orthogonal_rejection | >= 10 dB | 13 | 13.1 | 11.2 | 12.7 | orthogonal, hand run of the final circuit |
-| wake_up | <= 400 ns |  | 115 | 115 |  | rf, hand run of the final circuit |
+| wake_up | <= 400 ns | 96.5 | 115 | 115 | 96.5 | rf, hand run of the final circuit |
 | power | <= 8 mW | 6.21 |  |  |  | orthogonal, hand run of the final circuit |
 | powerdown_current | <= 5 uA |  |  |  | 0.639 | powerdown, CI run of 511037e (kit flops in the bridge) |
 | test_reading | <= 15 mV | 4.88 | 4.61 | 4.76 | 5.54 | testmode (6 samples), CI run of 511037e (kit flops in the bridge) |
