@@ -40,11 +40,11 @@ test: sequencer layout
 	$(PYTHON) -m pytest -q tests
 
 # the rf bench at the typical corner, printing its figures
-rf: sequencer layout
+rf: sequencer extraction
 	$(SIGNOFF) sim $(CONFIG) rf --corner tt
 
 # every configuration in signoff/, whole
-signoff: sequencer layout
+signoff: sequencer extraction
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 

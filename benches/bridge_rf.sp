@@ -1,6 +1,5 @@
 olesift bridge_rf bench: bridge with capbank from ideal phases, matched code A then CW
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuits/bridge.spice
 .include ../circuits/capbank.spice
 .include ../build/layout/bridge_wiring.spice

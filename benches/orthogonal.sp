@@ -76,16 +76,16 @@ xdut rf ckp ckn en code_sel0 code_sel1 test_en path_sel0 path_sel1 tout vdd 0 ol
 .control
 set num_threads=1
 save v(rf) v(rft) i(vsupply) v(xdut.ph1_b) v(xdut.ph2_b) v(xdut.ph3_b) v(xdut.ph4_b)
-+ v(xdut.xbridge.xp1.ga) v(xdut.xbridge.xp1.gb) v(xdut.xbridge.xp1.gpa) v(xdut.xbridge.xp1.gpb)
-+ v(xdut.xbridge.xp2.ga) v(xdut.xbridge.xp2.gb) v(xdut.xbridge.xp2.gpa) v(xdut.xbridge.xp2.gpb)
-+ v(xdut.xbridge.xp3.ga) v(xdut.xbridge.xp3.gb) v(xdut.xbridge.xp3.gpa) v(xdut.xbridge.xp3.gpb)
-+ v(xdut.xbridge.xp4.ga) v(xdut.xbridge.xp4.gb) v(xdut.xbridge.xp4.gpa) v(xdut.xbridge.xp4.gpb)
++ v(xdut.xbridge.xp1_ga) v(xdut.xbridge.xp1_gb) v(xdut.xbridge.xp1_gpa) v(xdut.xbridge.xp1_gpb)
++ v(xdut.xbridge.xp2_ga) v(xdut.xbridge.xp2_gb) v(xdut.xbridge.xp2_gpa) v(xdut.xbridge.xp2_gpb)
++ v(xdut.xbridge.xp3_ga) v(xdut.xbridge.xp3_gb) v(xdut.xbridge.xp3_gpa) v(xdut.xbridge.xp3_gpb)
++ v(xdut.xbridge.xp4_ga) v(xdut.xbridge.xp4_gb) v(xdut.xbridge.xp4_gpa) v(xdut.xbridge.xp4_gpb)
 tran 5p 400n 0 25p
 wrdata orthogonal_b.txt v(rf) v(rft) i(vsupply)
-wrdata orthogonal_gates.txt v(xdut.xbridge.xp1.ga) v(xdut.xbridge.xp1.gb) v(xdut.xbridge.xp1.gpa) v(xdut.xbridge.xp1.gpb)
-+ v(xdut.xbridge.xp2.ga) v(xdut.xbridge.xp2.gb) v(xdut.xbridge.xp2.gpa) v(xdut.xbridge.xp2.gpb)
-+ v(xdut.xbridge.xp3.ga) v(xdut.xbridge.xp3.gb) v(xdut.xbridge.xp3.gpa) v(xdut.xbridge.xp3.gpb)
-+ v(xdut.xbridge.xp4.ga) v(xdut.xbridge.xp4.gb) v(xdut.xbridge.xp4.gpa) v(xdut.xbridge.xp4.gpb)
+wrdata orthogonal_gates.txt v(xdut.xbridge.xp1_ga) v(xdut.xbridge.xp1_gb) v(xdut.xbridge.xp1_gpa) v(xdut.xbridge.xp1_gpb)
++ v(xdut.xbridge.xp2_ga) v(xdut.xbridge.xp2_gb) v(xdut.xbridge.xp2_gpa) v(xdut.xbridge.xp2_gpb)
++ v(xdut.xbridge.xp3_ga) v(xdut.xbridge.xp3_gb) v(xdut.xbridge.xp3_gpa) v(xdut.xbridge.xp3_gpb)
++ v(xdut.xbridge.xp4_ga) v(xdut.xbridge.xp4_gb) v(xdut.xbridge.xp4_gpa) v(xdut.xbridge.xp4_gpb)
 alterparam useb=0
 alterparam usec=1
 reset

@@ -19,49 +19,46 @@ xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp
 xpb out b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends bridge_nor2
 
-* tristate inverter, driving while en is high
-.subckt bridge_tinv in out en enb vdd vss
-xn1 out en n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn2 n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp1 out enb p1 vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xp2 p1 in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-.ends bridge_tinv
+.subckt bridge_nand3 a b c out vdd vss wn=1.26 wp=0.84
+xna out a m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpc out c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends bridge_nand3
 
-* rising-edge flop, q forced high while set is high
-* minimum devices and hvt pull-ups, since it stays on the always-on supply
-.subckt bridge_dff d clk set q qb vdd vss
-xck clk clkb vdd vss bridge_inv wn=0.42 wp=0.84
-xcb clkb clkd vdd vss bridge_inv wn=0.42 wp=0.84
-xsn set setb vdd vss bridge_inv wn=0.42 wp=0.84
-
-* master, open while clk is low
-xm1 d m clkb clkd vdd vss bridge_tinv
-xm2 m set x vdd vss bridge_nor2 wn=0.42 wp=0.84
-xm3 x m clkd clkb vdd vss bridge_tinv
-
-* slave, open while clk is high
-xs1 x s clkd clkb vdd vss bridge_tinv
-xs2 s setb z vdd vss bridge_nand2 wn=0.42 wp=0.42
-xs3 z s clkb clkd vdd vss bridge_tinv
-
-xo1 z qb vdd vss bridge_inv wn=0.42 wp=0.84
-xo2 qb q vdd vss bridge_inv wn=0.42 wp=0.84
+* rising-edge flop of six nand gates, q forced high while run is low
+* clock to q is three or four gates: 0.72 ns at ss_cold into 100 fF, against 1.7 ns for the kit's dfsbp_1
+* the latch gates stay small and unloaded; q and qb come from inverters sized for the r line
+* inputs listed in finger order, the first next to the output
+.subckt bridge_dff d clk run q qb vdd vss
+x4 d n3 n4 vdd vss bridge_nand2 wn=0.84 wp=0.84
+x1 run n4 n2 n1 vdd vss bridge_nand3 wn=1.26 wp=0.84
+x2 clk n1 n2 vdd vss bridge_nand2 wn=0.84 wp=0.84
+x3 clk n2 n4 n3 vdd vss bridge_nand3 wn=1.26 wp=0.84
+x5 run n2 ib i vdd vss bridge_nand3 wn=1.26 wp=0.84
+x6 i n3 ib vdd vss bridge_nand2 wn=0.84 wp=0.84
+* 100 fF of r line in about 0.15 ns at ss
+xoq ib q vdd vss bridge_inv wn=1.5 wp=3
+xob i qb vdd vss bridge_inv wn=1.5 wp=3
 .ends bridge_dff
 
 * one path: code flop, two rf switch drivers, break-before-make plate drivers, four switches
 * phase and flop on vdd, drivers on the switched rail vsw
-.subckt bridge_path rf a b ph clk r set q vsw vdd vss
-xflop r clk set q qb vdd vss bridge_dff
+.subckt bridge_path rf a b ph clk r set run q vsw vdd vss
+xflop r clk run q qb vdd vss bridge_dff
 
 * rf switch drivers, ph and code, fan-out about 4 per stage into 0.3 pF
 * nand pull-down widened so the rising gate edge keeps pace with the falling one
 xna ph q na vsw vss bridge_nand2 wn=3 wp=3
 xa1 na na1 vsw vss bridge_inv wn=2.5 wp=3
-xa2 na1 na2 vsw vss bridge_inv wn=6 wp=16
+* 4.8 um nmos, drawn as four fingers, since 6 um in fingers lands in a bin with no valid model
+xa2 na1 na2 vsw vss bridge_inv wn=4.8 wp=16
 xa3 na2 ga vsw vss bridge_inv wn=30 wp=70
 xnb ph qb nb vsw vss bridge_nand2 wn=3 wp=3
 xb1 nb nb1 vsw vss bridge_inv wn=2.5 wp=3
-xb2 nb1 nb2 vsw vss bridge_inv wn=6 wp=16
+xb2 nb1 nb2 vsw vss bridge_inv wn=4.8 wp=16
 xb3 nb2 gb vsw vss bridge_inv wn=30 wp=70
 
 * plate drivers, each gate waits for the other plate switch to be off
@@ -96,12 +93,15 @@ xhd vsw set vdd vdd sky130_fd_pr__pfet_01v8_hvt w=480 l=0.15 nf=48 ad=69.6 as=69
 * local charge for the switch edges, 40 pF
 xdc vsw vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=8
 
-* code retime on ph3, one lo cycle after the sequencer launches it
-xretime code ph3 set r rb vdd vss bridge_dff
+* code retime: ra on ph3 for paths 1 and 2, rb on ph2 for paths 3 and 4
+* path 3 samples on ph4, half an lo cycle after rb's edge; a quarter cycle after ph3 was too short at ss
+* rb gives the sequencer three quarters of a cycle from its lo_clk edge
+xra code ph3 run ra rab vdd vss bridge_dff
+xrb code ph2 run rb rbb vdd vss bridge_dff
 
 * path i takes its code on the rise of the next phase, right after its own phase ends
-xp1 rf a1 b1 ph1 ph2 r set q1 vsw vdd vss bridge_path
-xp2 rf a2 b2 ph2 ph3 r set q2 vsw vdd vss bridge_path
-xp3 rf a3 b3 ph3 ph4 r set q3 vsw vdd vss bridge_path
-xp4 rf a4 b4 ph4 ph1 r set q4 vsw vdd vss bridge_path
+xp1 rf a1 b1 ph1 ph2 ra set run q1 vsw vdd vss bridge_path
+xp2 rf a2 b2 ph2 ph3 ra set run q2 vsw vdd vss bridge_path
+xp3 rf a3 b3 ph3 ph4 rb set run q3 vsw vdd vss bridge_path
+xp4 rf a4 b4 ph4 ph1 rb set run q4 vsw vdd vss bridge_path
 .ends bridge

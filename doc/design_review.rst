@@ -127,3 +127,8 @@ The architecture was reviewed before design work by reviewers who had only the s
      - minor
      - The model carries the injected charge per swap and its split between the plates.
      - the model's agreement at every corner, which comes with the model (pending).
+   * - R24
+     - The retime flop on ph3 left a quarter LO cycle to path 3's sample on ph4. The schematic's minimum flop needed 640 ps at ss_hot, and the kit's set flops rise 0.9 to 1.7 ns after their clock at ss_cold, so path 3 took the code a cycle late at the slow corners.
+     - serious
+     - Two retime flops: ra on ph3 for paths 1 and 2, rb on ph2 for paths 3 and 4, which gives path 3 half a cycle and the sequencer three quarters. Every flop is a drawn six-NAND set flop whose q and qb come from inverters sized for the r line.
+     - bridge_rf on the extraction at tt, ss_hot and ff_hot (make and break margins), and rf and orthogonal at ss_cold and ss_hot with the bridge extracted.

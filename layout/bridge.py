@@ -11,9 +11,6 @@ import gdstk
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout")
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT_GDS = os.path.join(PDK, "sky130A", "libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
-FLOP = "sky130_fd_sc_hd__dfsbp_1"
-TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -332,6 +329,81 @@ def keeper(name, row):
     return gate_cell(name, row, ["out", "vss"], None, [("set", 0, "R")], 1.0, 0)
 
 
+# code flop: six nand gates and two output inverters in one row, as bridge_dff in circuits/bridge.spice.
+# Inputs on contact row 0 at a gate's left are the cell's pins, reached on metal2 from below (the
+# rail side); the other gate inputs and the outputs of the latch gates rise on metal2 to metal3
+# tracks above the vdd rail. Gate order, finger order and nets follow the schematic's instances.
+
+FLOP_ROW = Row(1.26, 1.5)
+NAND2 = (["out", "mid", "vss"], ["out", "vdd", "out"])
+NAND3 = (["out", "mid", "mid", "vss"], ["out", "vdd", "out", "vdd"])
+INV2 = (["vss", "out", "vss"], ["vdd", "out", "vdd"])
+FLOP_GATES = [  # instance, columns, fingers (net, contact row, pad side), output, wn, wp
+    ("x4", NAND2, [("d", 0, "L"), ("n3", 1, "L")], "n4", 0.84, 0.84),
+    ("x1", NAND3, [("run", 0, "L"), ("n4", 1, "L"), ("n2", 0, "R")], "n1", 1.26, 0.84),
+    ("x2", NAND2, [("clk", 0, "L"), ("n1", 1, "L")], "n2", 0.84, 0.84),
+    ("x3", NAND3, [("clk", 0, "L"), ("n2", 1, "L"), ("n4", 0, "R")], "n3", 1.26, 0.84),
+    ("x5", NAND3, [("run", 0, "L"), ("n2", 1, "L"), ("ib", 0, "R")], "i", 1.26, 0.84),
+    ("x6", NAND2, [("i", 0, "L"), ("n3", 1, "R")], "ib", 0.84, 0.84),
+    ("xoq", INV2, [("ib", 0, "L")] * 2, "q", 0.75, 1.5),
+    ("xob", INV2, [("i", 0, "L")] * 2, "qb", 0.75, 1.5),
+]
+FLOP_PINS = ("d", "clk", "run", "q", "qb")
+FLOP_TRACK_Y = 5.5       # first track, above the vdd rail
+
+
+def flop_cell():
+    """Returns the flop cell, its width and its pins: a list of points on metal2 for each input
+    and output net, and the vdd rail's height."""
+    cell = gdstk.Cell("bridge_dff")
+    row = FLOP_ROW
+    x = 0.3
+    drops = {}
+    subcells = []
+    pins = {net: [] for net in FLOP_PINS}
+    for name, (ncols, pcols), gates, out, wn, wp in FLOP_GATES:
+        gate = gate_cell("bridge_dff_" + name, row, ncols, pcols, gates, wn, wp)
+        place(cell, gate["cell"], x, 0)
+        seen = set()
+        for net, level, side in gates:
+            if net in seen:
+                continue
+            seen.add(net)
+            px, py = gate["pins"][net]
+            if net in FLOP_PINS:
+                pins[net].append((x + px, py))
+                via(cell, x + px, py, "m1", "m2")
+            else:
+                drops.setdefault(net, []).append((x + px, py, True))
+        # outputs are taken at the middle column of the output bar
+        ox = x + 0.9 + PITCH
+        oy = sum(row.out) / 2
+        if out in FLOP_PINS:
+            pins[out].append((ox, oy))
+            rect(cell, "via1", ox - 0.075, oy - 0.075, ox + 0.075, oy + 0.075)
+            rect(cell, "m2", ox - 0.185, oy - 0.185, ox + 0.185, oy + 0.185)
+        else:
+            drops.setdefault(out, []).append((ox, oy, False))
+        subcells.append(gate["cell"])
+        x += gate["width"]
+    width = x + 0.3
+    row_rails(cell, row, 0.0, width, 0.0)
+    for k, (net, points) in enumerate(drops.items()):
+        ty = FLOP_TRACK_Y + k * TRACK
+        for px, py, pad in points:
+            if pad:
+                via(cell, px, py, "m1", "m2")
+            else:
+                rect(cell, "via1", px - 0.075, py - 0.075, px + 0.075, py + 0.075)
+                rect(cell, "m2", px - 0.185, py - 0.185, px + 0.185, py + 0.185)
+            vwire(cell, "m2", px, py, ty, 0.2)
+            via(cell, px, ty, "m2", "m3")
+        xs = [p[0] for p in points]
+        hwire(cell, "m3", min(xs), max(xs), ty, 0.3)
+    top = FLOP_TRACK_Y + (len(drops) - 1) * TRACK + 0.25
+    return {"cell": cell, "width": width, "pins": pins, "vdd": row.rail, "top": top, "subcells": subcells}
+
+
 def row_rails(cell, row, x0, x1, y, well=True):
     """Rails with their substrate and well ties under them."""
     for yc, kind in ((y, "p"), (y + row.rail, "n")):
@@ -406,19 +478,6 @@ class Wiring:
     def draw(self):
         for name, (y, x0, x1) in self.tracks.items():
             hwire(self.cell, "m3", x0, x1, y, 0.3)
-
-
-def kit_cells(lib):
-    kit = gdstk.read_gds(KIT_GDS)
-    wanted = {}
-    for cell in kit.cells:
-        if cell.name in (FLOP, TAP):
-            wanted[cell.name] = cell
-            for dependency in cell.dependencies(True):
-                wanted[dependency.name] = dependency
-    for cell in wanted.values():
-        lib.add(cell)
-    return wanted
 
 
 def place(parent, child, x, y, flip=False):
@@ -524,21 +583,18 @@ def path_cell(lib, cells):
         row_rails(cell, ROW, 0.0, 31.0, y)
         rect(cell, "m1", -1.5, y - 0.24, 0.0, y + 0.24)
 
-    # flop and its tap
-    flop_x = 20.0
-    place(cell, cells[FLOP], flop_x, y3)
-    place(cell, cells[TAP], flop_x - 0.46, y3)
-    rect(cell, "m1", -1.5, y3 - 0.24, flop_x - 0.46, y3 + 0.24)
-    flop = {"ck": (0.265, 1.3), "r": (1.975, 1.315), "qb": (8.535, 1.5), "q": (9.995, 1.955)}
-    for net, (px, py) in flop.items():
-        via(cell, flop_x + px, y3 + py, "li", "m1")
-    rect(cell, "m1", flop_x + 6.985, y3 + 0.65, flop_x + 7.275, y3 + 1.05)
-    flop["run"] = (7.13, 0.85)
+    # code flop, its rails joined to the vss strap and, on the left, to a vdd drop; q and qb rise
+    # left of the upper plate gate wire (x = 27.3) and the vsw drop (x = 30.6)
+    flop = cells["flop"]
+    flop_x = 6.5
+    place(cell, flop["cell"], flop_x, y3)
+    rect(cell, "m1", -1.5, y3 - 0.24, flop_x, y3 + 0.24)
+    rect(cell, "m1", flop_x - 1.5, y3 + flop["vdd"] - 0.24, flop_x, y3 + flop["vdd"] + 0.24)
 
     # header, flipped so that its gate pad faces the tracks
     header = cells["header"]
     hx = 40.0
-    htop = y3 + 7.5
+    htop = y3 + 8.5   # rail capacitors 1.6 um above the flop tracks (capm.11: 1.34)
     place(cell, header["cell"], hx, htop, flip=True)
     rect(cell, "nwell", hx - 0.3, htop - header["top"] - 0.4, hx + 10.8, htop + 1.1)
     rect(cell, "tap", hx + 0.2, htop + 0.6, hx + 10.0, htop + 0.9)
@@ -589,11 +645,10 @@ def path_cell(lib, cells):
     for side, name in (("a", "keep_a"), ("a", "keep_pa"), ("b", "keep_b"), ("b", "keep_pb")):
         wiring.drop("set", *pins[(side, name, "set")])
     wiring.drop("set", *hpad, pin="m2")
-    for net in ("ck", "r", "run", "q", "qb"):
-        px, py = flop[net]
-        track = {"q": "q2", "qb": "qb2"}.get(net, net)
-        wiring.drop(track, flop_x + px, y3 + py)
-    wiring.drop("vdd", flop_x + 5.0, y3 + 2.72)
+    for track, pin in (("ck", "clk"), ("r", "d"), ("run", "run"), ("q2", "q"), ("qb2", "qb")):
+        for px, py in flop["pins"][pin]:
+            wiring.drop(track, flop_x + px, y3 + py, pin="m2")
+    wiring.drop("vdd", flop_x - 1.0, y3 + flop["vdd"])
     wiring.drop("vdd", hx + 11.9, htop - header["top"] - 0.1, pin="m3")
     wiring.drop("vsw", hx - 1.4, htop - header["top"], pin="m2")
     wiring.drop("vsw", 30.6, y2 + ROW.rail)
@@ -643,7 +698,7 @@ def path_cell(lib, cells):
 
 def library():
     lib = gdstk.Library("bridge")
-    cells = kit_cells(lib)
+    cells = {}
     row = ROW
     cells["switch"] = switch_block("bridge_switch", "nlvt", 30)
     cells["header"] = switch_block("bridge_header", "phvt", 12)
@@ -656,6 +711,9 @@ def library():
     cells["pinv2"] = inverter("bridge_pinv2", row, 20.0, 40.0, 8)
     cells["keeper"] = keeper("bridge_keeper", row)
     cells["setinv"] = inverter("bridge_setinv", Row(2.0, 2.0), 8.0, 8.0, 4)
+    cells["flop"] = flop_cell()
+    for sub in cells["flop"]["subcells"]:
+        lib.add(sub)
     for name, value in cells.items():
         if isinstance(value, dict):
             lib.add(value["cell"])
@@ -665,11 +723,16 @@ def library():
 # top: four paths mirrored about the rf trunk (x = 0) and the centre band (y = 0)
 
 TRUNK_W = 14.0
-CENTRE = 9.5
+CENTRE = 13.0
 PATH_X = TRUNK_W / 2 - 2.0
 # the phase lines sit around y = 0, so that each phase's two stubs (its own path and the
 # clock of the path before) add up to within 3 um of the others
-LINE_Y = {"vsw": 6.5, "vdd": 5.5, "run": 4.5, "r": 3.5, "set": 2.5, "ph2": 1.5, "ph1": 0.5, "ph3": -0.5, "ph4": -1.5}
+LINE_Y = {"vsw": 6.5, "vdd": 5.5, "run": 4.5, "ra": 3.5, "set": 2.5, "ph2": 1.5, "ph1": 0.5, "ph3": -0.5, "ph4": -1.5,
+          "rb": -2.5, "code": -3.5}
+# retime flops: ra on ph3 for paths 1 and 2 at the right of the trunk, rb on ph2 for paths 3 and 4
+# at its left; their vss rails run under the lowest lines, with the flops hanging below
+RETIME = [(20.0, "ph3", "ra"), (-44.0, "ph2", "rb")]
+FLOP_RAIL_Y = -2.0
 PATHS = {  # phase, clock, x sign, y sign
     1: ("ph1", "ph2", 1, 1),
     2: ("ph2", "ph3", -1, 1),
@@ -690,7 +753,7 @@ def top_cell(lib, cells, path, geometry):
 
         # corridor wires down (or up) to their lines
         for net, x in CORRIDOR_X.items():
-            line = {"ph": phase, "ck": clock}.get(net, net)
+            line = {"ph": phase, "ck": clock, "r": "ra" if sy > 0 else "rb"}.get(net, net)
             ly = LINE_Y[line]
             vwire(cell, "m3", sx * (PATH_X + x), sy * CENTRE, ly, 0.4)
             via(cell, sx * (PATH_X + x), ly, "m2", "m3")
@@ -721,46 +784,57 @@ def top_cell(lib, cells, path, geometry):
 
     # lines
     for net, y in LINE_Y.items():
+        if net == "code":
+            continue
         hwire(cell, "m2", -half + 0.5, half - 0.5, y, 0.6 if net in ("vdd", "vsw") else 0.4)
         if net in ("ph1", "ph2", "ph3", "ph4", "run", "vdd"):
             label(cell, "m2", net, 0, y)
 
-    # retime flop and the set inverter under the lines
+    # the set inverter and the two retime flops under the lines; the flops are mirrored, so
+    # that their pins face the lines and their tracks the band's edge
     row = Row(2.0, 2.0)
     ground = -CENTRE + 1.0
     inverter_x = 12.0
     setinv = cells["setinv"]
     place(cell, setinv["cell"], inverter_x, ground)
-    row_rails(cell, row, inverter_x - 0.2, inverter_x + setinv["width"] + 0.2, ground)
-    flop_x = inverter_x + setinv["width"] + 3.0
-    place(cell, cells[TAP], flop_x - 0.46, ground)
-    place(cell, cells[FLOP], flop_x, ground)
-    rect(cell, "m1", inverter_x - 3.0, ground - 0.24, flop_x, ground + 0.24)
+    inverter_end = inverter_x + setinv["width"]
+    row_rails(cell, row, inverter_x - 0.2, inverter_end + 0.2, ground)
+    rect(cell, "m1", inverter_x - 3.0, ground - 0.24, inverter_x, ground + 0.24)
     stack(cell, inverter_x - 3.0, ground - 0.24, inverter_x - 1.5, ground + 0.24, "m1", "m4")
-
+    rect(cell, "m1", inverter_end, ground + row.rail - 0.24, inverter_end + 1.5, ground + row.rail + 0.24)
     pins = setinv["pins"]
     drops = [
         ("run", inverter_x + pins["in"][0], ground + pins["in"][1], "m1"),
         ("set", inverter_x + pins["out"][0], ground + pins["out"][1], "m1"),
-        ("vdd", flop_x + 3.5, ground + row.rail, "m1"),
-        ("ph3", flop_x + 0.265, ground + 1.3, "li"),
-        ("r", flop_x + 9.995, ground + 1.955, "li"),
-        ("run", flop_x + 7.13, ground + 0.85, "m1"),
-        ("vdd", flop_x + 5.0, ground + 2.72, "m1"),
+        ("vdd", inverter_end + 1.0, ground + row.rail, "m1"),
     ]
-    rect(cell, "m1", flop_x + 6.985, ground + 0.65, flop_x + 7.275, ground + 1.05)
-    rect(cell, "m1", inverter_x, ground + row.rail - 0.24, flop_x + 4.0, ground + row.rail + 0.24)
+
+    flop = cells["flop"]
+    rail = FLOP_RAIL_Y
+    for fx, clock, out in RETIME:
+        place(cell, flop["cell"], fx, rail, flip=True)
+        end = fx + flop["width"]
+        # vss: the rail, then down beside the flop on metal1 to the ground plane, clear of the lines
+        rect(cell, "m1", fx - 1.5, rail - 0.24, end + 1.5, rail + 0.24)
+        rect(cell, "m1", end + 0.5, rail - 7.0, end + 1.5, rail + 0.24)
+        stack(cell, end + 0.5, rail - 7.0, end + 1.5, rail - 6.0, "m1", "m4")
+        rect(cell, "m1", fx - 1.5, rail - flop["vdd"] - 0.24, fx, rail - flop["vdd"] + 0.24)
+        drops.append(("vdd", fx - 1.0, rail - flop["vdd"], "m1"))
+        for net, pin in (("code", "d"), (clock, "clk"), ("run", "run"), (out, "q")):
+            for px, py in flop["pins"][pin]:
+                drops.append((net, fx + px, rail - py, "m2"))
+
     for net, x, y, layer in drops:
         ly = LINE_Y[net]
         via(cell, x, ly, "m2", "m3")
-        vwire(cell, "m3", x, ly, y, 0.3)
+        # a short drop is as wide as its pads, so that no notch is left between them
+        vwire(cell, "m3", x, ly, y, 0.5 if abs(ly - y) < 1.2 else 0.3)
         via(cell, x, y, layer, "m3")
 
-    # code enters at the retime flop
-    code = (flop_x + 1.975, ground + 1.315)
-    via(cell, *code, "li", "m2")
-    vwire(cell, "m2", code[0], code[1], -CENTRE + 0.2, 0.2)
-    label(cell, "m2", "code", code[0], -CENTRE + 0.3)
+    # code enters on its own short line, between the two flops' inputs
+    code_x = [x for net, x, _, _ in drops if net == "code"]
+    hwire(cell, "m2", min(code_x), max(code_x), LINE_Y["code"], 0.4)
+    label(cell, "m2", "code", min(code_x), LINE_Y["code"])
 
     lib.add(cell)
     return cell

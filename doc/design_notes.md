@@ -201,3 +201,17 @@ On the schematic bridge, bridge_rf reads 12.91 dB of CW rejection and 2.00 dB of
 ## The kit flop failed the whole circuit at the slow corners
 
 The drawing placed the kit's dfsbp_1 for the retime flop and the four path flops, and the schematic was changed to the same cells so that LVS would match. In the fresh-clone CI run of that commit (511037e, 419 core-minutes, 65 minutes wall), every row passed at tt and ff_hot (rf 12.83 and 12.76 dB, orthogonal 12.77 and 12.54 dB, testmode 5.54 mV at worst over the 24 samples, phase margin 65.1 degrees at worst), and orthogonal passed at ss_cold and ss_hot (12.62 and 10.46 dB). The rf bench failed at ss_cold and ss_hot, because the matched envelope did not settle. The cause is the one found on the drawn bridge above: the kit flop's rising r edge comes 0.44 ns after ph3 at tt on the schematic, only 136 ps before path 3 samples it on ph4, and at the slow corners it comes after. The schematic therefore keeps its own flops, which met every corner in the CI run of the first whole circuit, the drawing no longer matches it, and the drawn bridge's configuration was moved to layout/bridge.toml, which is run by hand. The second RF driver inverter also went back to its 6 µm NMOS in one finger, since the 4.8 µm that the drawing's fingers need widened the gap at VDD/2 to 59 ps at ss_hot (orthogonal bench in the same CI run).
+
+## The retime flop had a quarter cycle, and no flop tried fits it at ss
+
+The code timing of the plan gives the retime flop a quarter LO cycle (576 ps) from its ph3 edge to path 3's sample on ph4, in which r must rise through the flop and the drawn r line and meet path 3's setup. Hand decks of one flop driving the r line and a flop clocked 576 ps later (ngspice on the kit's models, 50 ps clock edges, not committed) gave these times from the clock edge to the latest edge that path 3 still takes:
+
+- the schematic's own flop (minimum tristate-inverter master and slave, two minimum output inverters), no wire: 362 ps at tt and 640 ps at ss_hot, so even the schematic that passed every corner took its code a LO cycle late in path 3 at ss_hot;
+- the same flop into 150 fF of r line: r rose 1.2 ns after the clock at tt and 2.1 ns at ss_cold;
+- the kit's dfsbp_1, which the drawing placed: r rose 0.94 ns after the clock at ss_cold into 10 fF, and the kit's Liberty (ss, -40 °C, 1.6 V, 80 ps input, 12 fF) gives 1.66 ns for its rising Q, and 1.31 to 1.44 ns for dfstp_1 to dfstp_4. The flops without set are faster (dfxtp_1 0.80 ns), but a code flop must start each wake at its set value.
+
+Two changes mend it. First, the retime is split: ra on ph3 feeds paths 1 and 2, as before, and rb on ph2 feeds paths 3 and 4, so path 3 samples half a cycle (1,152 ps) after rb's edge and path 4 three quarters. Every path still takes the new chip's code on the same edge as in the plan, and rb gives the sequencer three quarters of a cycle from lo_clk instead of a whole one. Second, all six flops are now a set flop of six NAND gates (circuits/bridge.spice, bridge_dff), whose clock to q is three or four gates. Its latch gates stay small and unloaded, and q and qb come from 1.5/3 µm inverters that drive the r line (about 90 fF for each of ra and rb in the extraction). In the same hand deck it takes 1,152 ps of sampling delay at ss_cold and ss_hot into 100 fF with r rising 0.72 ns after the clock, and path 2, which samples ra on the same ph3 edge, keeps its old value at tt and ff_hot. A first version with the latch's own nand gates on the r line failed at ss_hot, because its q rose too slowly to flip the latch before the clock fell and fell back.
+
+layout/bridge.py draws this flop (six gates and two inverters in one row, latch nets on metal3 tracks above the vdd rail) in each path cell and twice in the centre band, mirrored, so the bridge has no kit cells any more. It matches the schematic with zero DRC errors (KLayout and Magic) and an LVS match (`signoff run signoff/bridge.toml --only drc,lvs`). The first drawing put the path flop's q drop on the upper plate gate's metal2 wire (LVS), its metal3 tracks 0.6 µm from the rail capacitor's bottom plate (capm.11, 1.34 µm; the capacitors moved up 1 µm), and left notches between two via pads on the short code drops (m3.2).
+
+bridge_rf on the extraction with these flops (hand `signoff sim signoff/bridge.toml bridge_rf`, in copies of this tree) reads 12.53 dB of CW rejection and 2.05 dB of loss at tt, and 10.46 and 1.81 dB at ss_hot, against 11.67 and 9.06 dB with the kit flops. On the schematic of the same circuit it reads 12.89 and 10.81 dB.
