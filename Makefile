@@ -31,7 +31,7 @@ doc/bridge_layout.png: build/layout/bridge.gds layout/plot.py
 
 # bridge_rf at tt with six fixed-seed mismatch samples, recorded in doc/design_notes.md
 bridge-mismatch: sequencer extraction
-	$(SIGNOFF) sim layout/bridge.toml bridge_rf --corner tt --samples 6
+	$(SIGNOFF) sim signoff/bridge.toml bridge_rf --corner tt --samples 6
 
 tables:
 	$(PYTHON) sizing/device_tables.py

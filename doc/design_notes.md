@@ -214,4 +214,4 @@ Two changes mend it. First, the retime is split: ra on ph3 feeds paths 1 and 2, 
 
 layout/bridge.py draws this flop (six gates and two inverters in one row, latch nets on metal3 tracks above the vdd rail) in each path cell and twice in the centre band, mirrored, so the bridge has no kit cells any more. It matches the schematic with zero DRC errors (KLayout and Magic) and an LVS match (`signoff run signoff/bridge.toml --only drc,lvs`). The first drawing put the path flop's q drop on the upper plate gate's metal2 wire (LVS), its metal3 tracks 0.6 µm from the rail capacitor's bottom plate (capm.11, 1.34 µm; the capacitors moved up 1 µm), and left notches between two via pads on the short code drops (m3.2).
 
-bridge_rf on the extraction with these flops (hand `signoff sim signoff/bridge.toml bridge_rf`, in copies of this tree) reads 12.53 dB of CW rejection and 2.05 dB of loss at tt, and 10.46 and 1.81 dB at ss_hot, against 11.67 and 9.06 dB with the kit flops. On the schematic of the same circuit it reads 12.89 and 10.81 dB.
+bridge_rf on the extraction with these flops (hand `signoff sim signoff/bridge.toml bridge_rf`, in copies of this tree) reads 12.53 dB of CW rejection and 2.05 dB of loss at tt, and 10.46 and 1.81 dB at ss_hot, against 11.67 and 9.06 dB with the kit flops. On the schematic of the same circuit it reads 12.89 and 10.81 dB. The second RF driver inverter keeps the 4.8 µm NMOS in four fingers in both, since the drawing's row holds no 6 µm finger.
