@@ -1,0 +1,1 @@
+"""Time-varying model of the olesift bridge."""
