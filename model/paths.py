@@ -1,0 +1,153 @@
+"""Four paths of the bridge as a piecewise-linear state model.
+
+Each path is a floating capacitor that the code connects to rf with one polarity or the other
+through the switch resistance, during its 25% phase. With u = s v_C for code sign s, a path
+that conducts obeys C du/dt = (v_rf - u) / R_sw, and rf is the node between the source's
+Thevenin equivalent (v_th behind R = R_s || R_L) and every conducting path (Direct-Sequence
+Spread-Spectrum Techniques at the Antenna with CMOS SOI, Chapter 2.2 and Appendix A).
+"""
+
+import math
+import os
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+
+import rfmeasure  # noqa: E402
+
+from model import codes  # noqa: E402
+
+PATHS = 4
+CHIP_CYCLES = rfmeasure.CHIP_CYCLES
+CODE_CHIPS = rfmeasure.CODE_CHIPS
+
+
+@dataclass
+class Paths:
+    f_lo: float = 433.92e6
+    source_ohm: float = 50.0
+    load_ohm: float = 50.0
+    switch_ohm: list = field(default_factory=lambda: [2.7] * PATHS)
+    cap_f: list = field(default_factory=lambda: [400e-12] * PATHS)
+    # gap between the end of phase i and the start of phase i+1 (negative for an overlap)
+    gap_s: float = 0.0
+    # delay of each path's phase from its slot
+    skew_s: list = field(default_factory=lambda: [0.0] * PATHS)
+    steps_per_cycle: int = 256
+
+    def check(self):
+        values = [self.f_lo, self.source_ohm, self.load_ohm, *self.switch_ohm, *self.cap_f]
+        if len(self.switch_ohm) != PATHS or len(self.cap_f) != PATHS or len(self.skew_s) != PATHS:
+            raise ValueError("every path needs its switch resistance, capacitance and skew")
+        if not all(isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in values):
+            raise ValueError(f"parameters must be positive and finite: {values}")
+        if abs(self.gap_s) >= 0.25 / self.f_lo:
+            raise ValueError("the gap must be shorter than a phase")
+
+    @property
+    def thevenin_ohm(self):
+        return self.source_ohm * self.load_ohm / (self.source_ohm + self.load_ohm)
+
+
+def shunt_impedance_at_lo(thevenin_ohm, switch_ohm):
+    """Input impedance of an ideal shunt 4-path at f_LO, R_sw + R_sh with R_sh = 8 R / (pi^2 - 8)
+    (Appendix A, Derivation of Rsh)."""
+    return (8 * thevenin_ohm + math.pi ** 2 * switch_ohm) / (math.pi ** 2 - 8)
+
+
+def conducting(paths, time):
+    """Boolean array (time, path): path i conducts in its phase, ph1 starting at t = 0, less half the gap at each end."""
+    period = 1.0 / paths.f_lo
+    on = np.zeros((len(time), PATHS), dtype=bool)
+    for path in range(PATHS):
+        start = (path * 0.25 * period + paths.skew_s[path] + paths.gap_s / 2) % period
+        width = 0.25 * period - paths.gap_s
+        on[:, path] = ((time - start) % period) < width
+    return on
+
+
+def chip_of(paths, time):
+    """Chip index at each time: chip 0 starts with path 3's phase, at half a LO cycle."""
+    period = 1.0 / paths.f_lo
+    return np.floor((time - 0.5 * period) / (CHIP_CYCLES * period)).astype(int) % CODE_CHIPS
+
+
+def code_signs(row, chips):
+    table = np.array(codes.signs(row))
+    return table[chips]
+
+
+def source(paths, time, kind, row=0, amplitude=1.0):
+    """Thevenin voltage at rf: a matched BPSK signal spread by row, or CW, both at f_LO."""
+    time = np.asarray(time, dtype=float)
+    carrier = amplitude * np.sin(2 * np.pi * paths.f_lo * time)
+    scale = paths.load_ohm / (paths.source_ohm + paths.load_ohm)
+    if kind == "cw":
+        return scale * carrier
+    if kind == "code":
+        return scale * carrier * code_signs(row, chip_of(paths, time))
+    raise ValueError(f"unknown source kind {kind!r}")
+
+
+def simulate(paths, row, drive, duration):
+    """Voltage at rf for the Thevenin drive(time), with the filter coded by row; backward Euler on a uniform grid."""
+    paths.check()
+    dt = 1.0 / (paths.f_lo * paths.steps_per_cycle)
+    time = np.arange(int(round(duration / dt)) + 1) * dt
+    v_th = drive(time)
+    on = conducting(paths, time)
+    sign = code_signs(row, chip_of(paths, time))
+    conductance = 1.0 / np.array(paths.switch_ohm, dtype=float)
+    cap = np.array(paths.cap_f, dtype=float)
+    g_source = 1.0 / paths.thevenin_ohm
+
+    v_cap = np.zeros(PATHS)
+    v_rf = np.empty_like(time)
+    for k in range(len(time)):
+        active = np.nonzero(on[k])[0]
+        if active.size == 0:
+            v_rf[k] = v_th[k]
+            continue
+        # capacitor voltages as rf sees them, with the polarity that the code gives
+        u = sign[k] * v_cap[active]
+        g = conductance[active]
+        a = cap[active] / dt
+        # implicit step: (a + g) u' - g v = a u and (g_source + sum g) v - sum g u' = g_source v_th
+        weight = g / (a + g)
+        v = (g_source * v_th[k] + np.sum(g * a * u / (a + g))) / (g_source + np.sum(g) - np.sum(g * weight))
+        u_next = (a * u + g * v) / (a + g)
+        v_cap[active] = sign[k] * u_next
+        v_rf[k] = v
+    return time, v_rf, v_th
+
+
+def loss_db(paths, row, kind, source_row=None, periods=6):
+    """Loss of the filter coded by row against the thru, over the last whole code period."""
+    duration = periods * CODE_CHIPS * CHIP_CYCLES / paths.f_lo
+    source_row = row if source_row is None else source_row
+    time, v_rf, v_th = simulate(paths, row, lambda t: source(paths, t, kind, source_row), duration)
+    grid = 0.5 / paths.f_lo
+    loss, _ = rfmeasure.last_period_loss_db({"rf": (time, v_rf), "thru": (time, v_th)}, grid, paths.f_lo)
+    return float(loss)
+
+
+def figures(paths, row=2):
+    """Insertion loss, CW rejection and the rejection of every other code of the set, in dB."""
+    matched = loss_db(paths, row, "code")
+    result = {"insertion_loss_db": matched, "cw_rejection_db": loss_db(paths, row, "cw") - matched}
+    for name, other in (("a", 2), ("b", 5), ("c", 7)):
+        if other != row:
+            result[f"rejection_{name}_db"] = loss_db(paths, row, "code", source_row=other) - matched
+    return result
+
+
+def main():
+    for name, value in figures(Paths()).items():
+        print(f"model_{name} = {value:.3f}")
+
+
+if __name__ == "__main__":
+    main()
