@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/olesift.toml
 
-.PHONY: all sequencer layout extraction layout-plot bridge-mismatch tables test rf check signoff clean
+.PHONY: all sequencer layout extraction layout-plot bridge-mismatch tables test rf logic check signoff clean
 
 all: sequencer layout
 
@@ -42,6 +42,10 @@ test: sequencer layout
 # the rf bench at the typical corner, printing its figures
 rf: sequencer extraction
 	$(SIGNOFF) sim $(CONFIG) rf --corner tt
+
+# the sequencer's icarus bench and reset test, printing their figures
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
 
 # every configuration in signoff/, whole
 signoff: sequencer extraction
