@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/olesift.toml
 
-.PHONY: all sequencer layout extraction layout-plot bridge-mismatch tables test rf logic check signoff clean
+.PHONY: all sequencer layout extraction layout-plot bridge-mismatch tables test rf model logic flow check signoff clean
 
 all: sequencer layout
 
@@ -42,6 +42,14 @@ test: sequencer layout
 # the rf bench at the typical corner, printing its figures
 rf: sequencer extraction
 	$(SIGNOFF) sim $(CONFIG) rf --corner tt
+
+# the model at tt from its own block runs, failing past the specification's limits
+model: extraction
+	$(PYTHON) model/run.py
+
+# the sequencer through the stock openroad flow on sky130hd (build/flow/), printing its slack and violations
+flow:
+	$(PYTHON) benches/flow.py
 
 # the sequencer's icarus bench and reset test, printing their figures
 logic:

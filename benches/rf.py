@@ -17,6 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rfmeasure as rf  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import run as model  # noqa: E402
 LEAVES = ("clockgen", "bridge", "capbank", "rfbias", "testmux", "testbuf")
 GRID_TOLERANCE = 50e-12
 # ckp periods from the sampling edge to the first ph1
@@ -104,6 +106,20 @@ def measure(folder, log):
     }
 
 
+def model_figures(folder, cw_rejection_db):
+    """The model at the same corner from its own block runs, and its distance from the transistors' CW rejection."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", 1.8))
+    found = model.corner_figures(folder / "model", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
+    return {
+        "model_cw_rejection_db": found["cw_rejection_db"],
+        "model_agreement_db": model.agreement_db(found["cw_rejection_db"], cw_rejection_db),
+        "model_insertion_loss_db": found["insertion_loss_db"],
+        "model_rejection_b_db": found["rejection_b_db"],
+        "model_rejection_c_db": found["rejection_c_db"],
+        "model_drive_power_mw": found["drive_power_mw"],
+    }
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--measure", type=Path, help="measure the files of a plain run in this folder, whose log is rf.log")
@@ -116,7 +132,9 @@ def main():
             folder = Path(os.environ["SIGNOFF_DIR"])
             log = simulate(folder)
         figures = measure(folder, log)
-    except (rf.MeasureError, OSError, KeyError) as error:
+        if not args.measure:
+            figures.update(model_figures(folder, figures["cw_rejection_db"]))
+    except (rf.MeasureError, OSError, KeyError, *model.ERRORS) as error:
         print(f"rf bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -36,6 +36,12 @@ class Paths:
     gap_s: float = 0.0
     # delay of each path's phase from its slot
     skew_s: list = field(default_factory=lambda: [0.0] * PATHS)
+    # measured conduction windows (start after ph1's slot, width), which take the place of gap and skew
+    window_start_s: list = None
+    window_width_s: list = None
+    # conductance of each path's loop over one LO cycle from ph1's slot (siemens, paths x samples),
+    # from the rf gate waveforms; it takes the place of windows, gap and skew
+    cycle_conductance: object = None
     steps_per_cycle: int = 256
 
     def check(self):
@@ -46,6 +52,19 @@ class Paths:
             raise ValueError(f"parameters must be positive and finite: {values}")
         if abs(self.gap_s) >= 0.25 / self.f_lo:
             raise ValueError("the gap must be shorter than a phase")
+        if self.cycle_conductance is not None:
+            table = np.asarray(self.cycle_conductance, dtype=float)
+            if table.ndim != 2 or table.shape[0] != PATHS or table.shape[1] < 16:
+                raise ValueError(f"the cycle conductance must hold paths x samples, not {table.shape}")
+            if not np.all(np.isfinite(table)) or np.any(table < 0):
+                raise ValueError("the cycle conductance must be finite and not negative")
+        if (self.window_start_s is None) != (self.window_width_s is None):
+            raise ValueError("a window needs its start and its width")
+        if self.window_width_s is not None:
+            if len(self.window_start_s) != PATHS or len(self.window_width_s) != PATHS:
+                raise ValueError("every path needs its window")
+            if not all(0 < w < 1 / self.f_lo for w in self.window_width_s):
+                raise ValueError(f"window widths must lie inside one LO cycle: {self.window_width_s}")
 
     @property
     def thevenin_ohm(self):
@@ -63,10 +82,24 @@ def conducting(paths, time):
     period = 1.0 / paths.f_lo
     on = np.zeros((len(time), PATHS), dtype=bool)
     for path in range(PATHS):
-        start = (path * 0.25 * period + paths.skew_s[path] + paths.gap_s / 2) % period
-        width = 0.25 * period - paths.gap_s
+        if paths.window_start_s is not None:
+            start = paths.window_start_s[path] % period
+            width = paths.window_width_s[path]
+        else:
+            start = (path * 0.25 * period + paths.skew_s[path] + paths.gap_s / 2) % period
+            width = 0.25 * period - paths.gap_s
         on[:, path] = ((time - start) % period) < width
     return on
+
+
+def loop_conductance(paths, time):
+    """Conductance of every path's loop at each time (time, path), zero while a path is off."""
+    if paths.cycle_conductance is not None:
+        table = np.asarray(paths.cycle_conductance, dtype=float)
+        samples = table.shape[1]
+        index = np.floor((time * paths.f_lo % 1.0) * samples).astype(int) % samples
+        return table[:, index].T
+    return conducting(paths, time) / np.array(paths.switch_ohm, dtype=float)
 
 
 def chip_of(paths, time):
@@ -98,22 +131,22 @@ def simulate(paths, row, drive, duration):
     dt = 1.0 / (paths.f_lo * paths.steps_per_cycle)
     time = np.arange(int(round(duration / dt)) + 1) * dt
     v_th = drive(time)
-    on = conducting(paths, time)
+    conductance = loop_conductance(paths, time)
     sign = code_signs(row, chip_of(paths, time))
-    conductance = 1.0 / np.array(paths.switch_ohm, dtype=float)
     cap = np.array(paths.cap_f, dtype=float)
     g_source = 1.0 / paths.thevenin_ohm
 
     v_cap = np.zeros(PATHS)
     v_rf = np.empty_like(time)
     for k in range(len(time)):
-        active = np.nonzero(on[k])[0]
+        # a path below a microsiemens is taken as off
+        active = np.nonzero(conductance[k] > 1e-6)[0]
         if active.size == 0:
             v_rf[k] = v_th[k]
             continue
         # capacitor voltages as rf sees them, with the polarity that the code gives
         u = sign[k] * v_cap[active]
-        g = conductance[active]
+        g = conductance[k, active]
         a = cap[active] / dt
         # implicit step: (a + g) u' - g v = a u and (g_source + sum g) v - sum g u' = g_source v_th
         weight = g / (a + g)

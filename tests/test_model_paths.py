@@ -68,3 +68,38 @@ def test_bad_parameters_fail(values):
 def test_unknown_source_fails():
     with pytest.raises(ValueError):
         model.source(quick(), [0.0], "noise")
+
+
+def test_agreement_is_a_magnitude():
+    from model import run
+    assert run.agreement_db(12.5, 11.0) == pytest.approx(1.5)
+    assert run.agreement_db(11.0, 12.5) == pytest.approx(1.5)
+
+
+def test_bounds_catch_a_low_rejection():
+    from model import run
+    good = {"cw_rejection_db": 12.0, "insertion_loss_db": 2.0, "rejection_b_db": 11.0, "rejection_c_db": 11.0}
+    assert run.missed_bounds(good) == []
+    assert len(run.missed_bounds(dict(good, cw_rejection_db=9.9))) == 1
+    assert len(run.missed_bounds(dict(good, insertion_loss_db=4.6))) == 1
+    assert len(run.missed_bounds(dict(good, rejection_c_db=float("nan")))) == 1
+
+
+def test_conductance_table_drives_the_paths():
+    # a table that gives every path 1/2.7 S in its own quarter reproduces the windowed model
+    import numpy as np
+    samples = 128
+    table = np.zeros((4, samples))
+    for path in range(4):
+        table[path, path * samples // 4:(path + 1) * samples // 4] = 1 / 2.7
+    windowed = model.loss_db(quick(), 0, "cw", periods=4)
+    tabled = model.loss_db(quick(cycle_conductance=table), 0, "cw", periods=4)
+    assert tabled == pytest.approx(windowed, abs=0.05)
+
+
+def test_garbled_table_fails():
+    import numpy as np
+    with pytest.raises(ValueError):
+        quick(cycle_conductance=np.full((3, 64), 0.1)).check()
+    with pytest.raises(ValueError):
+        quick(cycle_conductance=np.full((4, 64), -0.1)).check()

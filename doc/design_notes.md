@@ -215,3 +215,27 @@ Two changes mend it. First, the retime is split: ra on ph3 feeds paths 1 and 2, 
 layout/bridge.py draws this flop (six gates and two inverters in one row, latch nets on metal3 tracks above the vdd rail) in each path cell and twice in the centre band, mirrored, so the bridge has no kit cells any more. It matches the schematic with zero DRC errors (KLayout and Magic) and an LVS match (`signoff run signoff/bridge.toml --only drc,lvs`). The first drawing put the path flop's q drop on the upper plate gate's metal2 wire (LVS), its metal3 tracks 0.6 µm from the rail capacitor's bottom plate (capm.11, 1.34 µm; the capacitors moved up 1 µm), and left notches between two via pads on the short code drops (m3.2).
 
 bridge_rf on the extraction with these flops (hand `signoff sim signoff/bridge.toml bridge_rf`, in copies of this tree) reads 12.53 dB of CW rejection and 2.05 dB of loss at tt, and 10.46 and 1.81 dB at ss_hot, against 11.67 and 9.06 dB with the kit flops. On the schematic of the same circuit it reads 12.89 and 10.81 dB. The second RF driver inverter keeps the 4.8 µm NMOS in four fingers in both, since the drawing's row holds no 6 µm finger.
+
+## What the logic bench found in the sequencer
+
+The Icarus bench (benches/logic/sequencer_tb.sv, about 10,700 checks over 10.4 µs, 2 s on one core) passes the RTL with no failure and no unknown output after reset. It also records these properties of the RTL, none of which a row judges:
+
+- test_en clears the chip count and the sign flops but not the prescaler, so after test_en falls the count restarts on the chip grid that the wake set, and the first chip 0 lasts one to four LO cycles instead of four. The bench takes this grid-aligned restart as correct.
+- The code pin shows chip 0 from the second lo_clk rise after test_en rises.
+- code_sel is read at every rise, so changing it while running switches rows mid-period with no restart.
+- test_en and code_sel reach lo_clk flops without a synchronizer, which is a metastability hazard if a tester drives them asynchronously.
+- A step flop without reset would not show as an unknown output, because RTL simulation treats an unknown condition as false, and only the function checks would catch it.
+
+The planted fault tests/faults/test_en_keeps_sign_b.patch leaves sign_b set through test mode, which brings back the grounded-plate reading of R1 for code_sel 1, and the bench reports 197 failures with it.
+
+## The model meets the transistors through its block runs
+
+model/run.py takes every parameter from block runs at the corner (model/blocks.py): the on resistance of an rf switch against its gate voltage and of a plate switch from DC runs of the devices as circuits/bridge.spice sizes them, the drawn wiring of one path's loop from build/layout/bridge_wiring.spice, the capacitance of a capbank path from an AC run, and one LO cycle of each path's rf gate voltage from clockgen driving the bridge (its extraction where the configuration has it) for 40 ns. The state model then gives each path the conductance of its loop at every instant of the cycle (model/paths.py).
+
+Two first versions disagreed with the transistors. With conduction windows taken at VDD/2 of the rf gates, the model read 9.7 dB of CW rejection at ff_hot, where the switch conducts well below VDD/2. The table of on resistance against gate voltage raised that to 10.5 dB. The rest came from the ngspice settings: the block runs first ran without the sign-off runs' HSPICE compatibility (ngbehavior=hsa), and in that mode the rf gate pulses came out about 100 ps wider at ss_hot and 70 ps narrower at ff_hot than with it. model/blocks.py now gives its runs the same settings when signoff has not. Against the whole circuit's rf bench on the extraction (hand runs in copies of this tree), the model reads 11.06 dB at ss_hot against 10.92 dB (0.14 dB apart) and 11.65 dB at ss_cold against 12.45 dB (0.80 dB), and 13.53 dB at tt and 13.54 dB at ff_hot. Its insertion loss (1.0 to 1.4 dB) is below the transistors' 2.0 dB, since it carries neither the plates' parasitic capacitance nor the charge that a plate switch injects (R23); only the CW rejection is compared. The block runs take about 60 core-seconds of each rf run.
+
+`make model` runs the same at tt outside signoff and fails when a figure misses the specification's limit. The planted fault tests/faults/capbank_units.patch (22 capacitor units a path instead of 220) takes the model's CW rejection at tt to 3.3 dB, and `make model` fails on it.
+
+## The sequencer's code path misses the flow's slow corner
+
+The stock flow (flow/run.sh, `make flow`) routes the sequencer with no routing, DRC or antenna violation and +0.227 ns of hold slack, but the setup slack to the code pin is -0.325 ns at ss_n40C_1v60 with the 5% derate. The code flop (dfstp_1, whose Q rises slowly, as in the bridge's kit flops above) takes 1.26 ns after a 0.43 ns clock tree, and rb's sample on ph2 leaves 1.37 ns at 450 MHz (three quarters of the cycle, less 50 ps of skew, rb's 0.15 ns setup and 0.1 ns of wire). Every internal path meets, the worst with +0.158 ns. The whole-circuit benches simulate the synthesized netlist without the flow's clock tree, input buffers and four upsized gates, and meet every corner at 1.7 V with it, while the flow's slow Liberty is at 1.6 V. The row stays pending. The ways out are a reset flop for code (dfrtp_1 takes 0.77 ns), which needs the reset value of code to be 1 by other means, or a bridge that samples code later than three quarters of a cycle.
