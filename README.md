@@ -53,11 +53,17 @@ Run bridge_rf on the drawn bridge at tt with six fixed-seed mismatch samples, a 
 
     make bridge-mismatch
 
+Run the model at tt from its own block runs (it fails when a figure misses the specification's limit), the sequencer's Icarus testbench and reset test, or the stock OpenROAD flow for the sequencer:
+
+    make model
+    make logic
+    make flow
+
 Run the project's tests and then every sign-off configuration in signoff/, as CI does:
 
     make check
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Yosys, Magic and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Yosys, Magic, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## Ports
 
@@ -78,12 +84,15 @@ The project needs `signoff`, the sign-off command installed on the design machin
 |---|---|
 | circuits/ | one subcircuit per block, and olesift.spice, the top level with its estimated wire loads on the kit's metal resistor models |
 | rtl/ | sequencer.sv, its Yosys script and the writer of its SPICE netlist |
+| flow/ | the stock OpenROAD flow's design configuration, constraints and script for the sequencer |
+| model/ | the state model of the four paths, its block runs and the code vectors |
 | layout/ | bridge.py, which draws the bridge and writes its drawn wiring resistance, the finger merger of its extraction, and the layout plot |
-| benches/ | the ngspice benches, the rf command bench and the RF measurement (rfmeasure.py) |
+| benches/ | the ngspice benches, the rf command bench and the RF measurement (rfmeasure.py), the logic and flow command benches |
 | benches/blocks/ | block decks for clockgen and testbuf |
+| benches/logic/ | the sequencer's self-checking Icarus testbench |
 | sizing/ | device_tables.py and the gm/ID, switch and inverter tables it writes |
 | signoff/ | the two sign-off configurations, their locked limits and the list of open items |
-| doc/ | design notes, the design review table and the layout plot |
+| doc/ | the datasheet, design notes, the design review table and the layout plot |
 | tests/ | unit tests of the measurement and layout code, and the planted faults |
 
 ## CPU time

@@ -66,3 +66,13 @@ Tester procedure:
 6. Set path_sel to 1, 2 and 3 in turn, wait at least 175 ns after each change for testbuf to settle, and read tout the same way.
 
 The testmode bench runs this procedure and then steps rf through 191, 197, 209 and 203 mV with the phases, so that each plate settles at its own level and a path_sel that reads another path's plate is caught. The bench's worst reading against its level is the test_reading row.
+
+## Layout
+
+The bridge is drawn by layout/bridge.py (`make layout`, plotted by `make layout-plot`). One path cell (its rf and plate switches, their drivers and keepers, and its code flop) is placed four times and mirrored about the rf trunk, so that every path sees the same wiring from rf, from its phase and to its plates. The four phase lines in the centre band are equal in length and layer, and the set inverter and both retime flops sit under them. The header and the 40 pF rail capacitor of each path sit beside its drivers. The flops are drawn from the kit's rules, so the bridge contains no kit cell. The drawn bridge has zero DRC errors in the kit's KLayout deck and in Magic, matches its schematic in LVS, and is extracted for capacitance with the fingers merged. Its drawn rf trunk, straps, vias, ground return and plate wiring come to 0.284 Ω and 0.306 Ω at typical, and are simulated as the kit's metal and via resistors.
+
+![bridge layout](bridge_layout.png)
+
+## Open items
+
+signoff/pending lists what is not met or not built. At this revision it holds the model's noise figure, capacitor mismatch, injected charge, long records and fLO sweep, the setup slack of the routed sequencer at the flow's slow corner, and the parts of this datasheet that are not written yet.
