@@ -16,7 +16,7 @@ The architecture was reviewed before design work by reviewers who had only the s
      - The code pin was parity(row AND chip), which is 0 at chip 0, so in test mode every plate a was grounded and read 0 mV against 200 mV.
      - serious
      - The code pin is 1 for a +1 chip in the RTL, the bridge and the model's vectors.
-     - testmode bench (read_error_mv at every corner and sample); the logic bench case that test_en gives code 1 for every code_sel comes with the logic bench, still pending.
+     - testmode bench (read_error_mv at every corner and sample); the logic bench checks that test_en gives code 1 for every code_sel, and the planted fault test_en_keeps_sign_b breaks it.
    * - R2
      - An en synchronizer on the raw clock draws about 45 uA at ff_hot, and one behind the en gate never sees en fall, so nothing is reset before the next wake.
      - serious
@@ -26,7 +26,7 @@ The architecture was reviewed before design work by reviewers who had only the s
      - Reset flop, xor and mux in the code path took 1.0 to 1.8 ns at the slow corner against 1.11 ns, so every chip started one LO cycle late.
      - serious
      - One code flip-flop drives the code pin and the bridge retimes it one LO cycle later on ph3.
-     - rf and orthogonal benches at ss_cold and ss_hot; flow_setup_slack with an output delay on code comes with the flow, still pending.
+     - rf and orthogonal benches at ss_cold and ss_hot; flow_setup_slack with an output delay on code (rb's ph2 sample since R24), which misses by 0.325 ns at the flow's slow corner and stands in signoff/pending.
    * - R4
      - Path 1's latch was transparent during the ph3 that clocked the retime flop, and the plate swaps had 0.5 ns at ss.
      - serious
@@ -71,7 +71,7 @@ The architecture was reviewed before design work by reviewers who had only the s
      - The slow corners carry the high MIM value, which hides about 0.2 dB of rejection.
      - minor
      - The model records rejection at ss_hot with the low MIM value.
-     - a model figure in the datasheet, which comes with the model (pending).
+     - a model figure in the datasheet, which needs the model's capacitor corner and is still pending.
    * - R13
      - With one level on rf every plate reads the same, so a swapped or stuck select passes.
      - serious
@@ -126,7 +126,7 @@ The architecture was reviewed before design work by reviewers who had only the s
      - Each plate swap kicks both plates of a path by about 80 mV, and the unequal parasitics of the two plates turn part of it into a differential error.
      - minor
      - The model carries the injected charge per swap and its split between the plates.
-     - the model's agreement at every corner, which comes with the model (pending).
+     - the model's agreement at every corner (rf bench). The model does not carry the injected charge yet, which is pending, and its insertion loss reads about 0.6 to 1.0 dB below the transistors'.
    * - R24
      - The retime flop on ph3 left a quarter LO cycle to path 3's sample on ph4. The schematic's minimum flop needed 640 ps at ss_hot, and the kit's set flops rise 0.9 to 1.7 ns after their clock at ss_cold, so path 3 took the code a cycle late at the slow corners.
      - serious

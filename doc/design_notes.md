@@ -196,7 +196,7 @@ No crossing misses a row. Two findings stand. At X1 clockgen's phases overlap by
 
 ## bridge_rf on the schematic and its mismatch run
 
-On the schematic bridge, bridge_rf reads 12.91 dB of CW rejection and 2.00 dB of loss at tt, 11.10 and 1.78 dB at ss_hot, and 12.56 and 2.03 dB at ff_hot, with 390 to 465 s of CPU per corner on the loaded machine. Six fixed-seed mismatch samples at tt (`signoff sim signoff/bridge.toml bridge_rf --schematic --corner tt --samples 6`) gave 12.82 to 12.96 dB of CW rejection (sigma 0.060 dB), 1.99 to 2.04 dB of loss, make margins of 166 to 179 ps, break margins of 444 to 459 ps and RF gate overlaps of 4.4 to 7.2 ps. `make bridge-mismatch` runs the same on the extraction, which was not run in this step.
+On the schematic bridge, bridge_rf reads 12.91 dB of CW rejection and 2.00 dB of loss at tt, 11.10 and 1.78 dB at ss_hot, and 12.56 and 2.03 dB at ff_hot, with 390 to 465 s of CPU per corner on the loaded machine. Six fixed-seed mismatch samples at tt (`signoff sim signoff/bridge.toml bridge_rf --schematic --corner tt --samples 6`) gave 12.82 to 12.96 dB of CW rejection (sigma 0.060 dB), 1.99 to 2.04 dB of loss, make margins of 166 to 179 ps, break margins of 444 to 459 ps and RF gate overlaps of 4.4 to 7.2 ps. `make bridge-mismatch` runs the same on the extraction. On the drawn bridge with its six-NAND flops (commit f31eed8, 5,326 core-seconds and 36 minutes on 5 workers of the loaded machine) the six samples read 12.45 to 12.67 dB of CW rejection (sigma 0.075 dB) against 12.53 dB without mismatch, 2.02 to 2.07 dB of loss, make margins of 36 to 48 ps, break margins of 567 to 572 ps, RF gate gaps of 52 to 55 ps at VDD/2 and no overlap above 0.5 V. The make margin is the thinnest figure: at tt the plate is made only about 40 ps before its phase on the extraction, against 170 ps on the schematic.
 
 ## The kit flop failed the whole circuit at the slow corners
 
