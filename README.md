@@ -21,22 +21,25 @@ Each of the four paths holds one floating 400 pF capacitor between plates a and 
 
 ## Results
 
-Every row below comes from the schematic: hand-written transistor netlists with junction areas, the estimated wire loads and the drawn bridge's wiring resistance on the kit's metal and via models, and the sequencer synthesized onto the kit's cells and simulated from their layout with its capacitance. The worst value over the corner's runs is shown. rf and orthogonal come from `signoff sim signoff/olesift.toml BENCH -j 4` at the four corners on commit 145a396, whose circuits this commit keeps, and the other rows from the fresh-clone CI run of 511037e, whose bridge used the kit's flops. The bridge is drawn, but the whole circuit does not simulate its extraction yet (signoff/pending, bridge-layout), and the model is not built, so no row comes from an extracted layout or from the model.
+Every whole-circuit row below simulates the drawn bridge's extraction (capacitance, fingers merged) with its drawn wiring resistance on the kit's metal and via models, the other blocks as hand-written transistor netlists with junction areas and estimated wire loads, and the sequencer synthesized onto the kit's cells and simulated from their layout with its capacitance. The worst value over the corner's runs is shown. The rf, orthogonal and bridge_rf figures come from the fresh-clone CI runs of f31eed8 and f5b686f, whose circuits this commit keeps. The model's figures come from hand runs of model/run.py on the corners' netlists of hand rf runs of the same circuit, the logic and flow rows from `signoff sim signoff/olesift.toml logic` and `flow` on this tree.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | bench and run |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | bench, source and run |
 |---|---|---|---|---|---|---|
-| cw_rejection | >= 10 dB | 13.2 | 13.2 | 11.3 | 13 | rf, hand run of the final circuit |
-| insertion_loss | <= 4.5 dB | 2.03 | 1.93 | 1.79 | 2.07 | rf, hand run of the final circuit |
-| orthogonal_rejection | >= 10 dB | 13 | 13.1 | 11.2 | 12.7 | orthogonal, hand run of the final circuit |
-| wake_up | <= 400 ns | 96.5 | 115 | 115 | 96.5 | rf, hand run of the final circuit |
-| power | <= 8 mW | 6.21 |  |  |  | orthogonal, hand run of the final circuit |
-| powerdown_current | <= 5 uA |  |  |  | 0.639 | powerdown, CI run of 511037e (kit flops in the bridge) |
-| test_reading | <= 15 mV | 4.88 | 4.61 | 4.76 | 5.54 | testmode (6 samples), CI run of 511037e (kit flops in the bridge) |
-| buffer_stability | >= 50 deg | 69.5 | 73 | 73.8 | 65.1 | stability, CI run of 511037e |
+| cw_rejection | >= 10 dB | see below | 12.44 | 10.92 | 12.68 | rf, extracted bridge, CI run of f31eed8 |
+| insertion_loss | <= 4.5 dB | see below | 2.02 | 2.06 | 2.40 | rf, extracted bridge, CI run of f31eed8 |
+| orthogonal_rejection | >= 10 dB | 12.69 | 12.53 | 10.97 | 12.50 | orthogonal, extracted bridge, CI run of f31eed8 |
+| wake_up | <= 400 ns | see below | 115 | 115 | 87.3 | rf, extracted bridge, CI run of f31eed8 |
+| power | <= 8 mW | 7.41 |  |  |  | orthogonal (code B), extracted bridge, CI run of f31eed8 |
+| powerdown_current | <= 5 uA |  |  |  | 2.23 | powerdown, extracted bridge, hand run of b42cd9d |
+| bridge cw_rejection | >= 10 dB | 12.53 |  | 10.46 | 12.49 | bridge_rf (signoff/bridge.toml), extracted bridge, CI run of f5b686f |
+| model_agreement | <= 1.5 dB | see below | 0.80 | 0.14 | 0.86 | the model (13.53, 11.65, 11.06, 13.54 dB at the four corners) against rf |
+| logic_bench, logic_reset | 0 | 0, 0 |  |  |  | logic, RTL in Icarus |
+| flow_setup_slack | >= 0 ns | -0.325 |  |  |  | flow, routed sequencer at ss_n40C_1v60, pending |
+| flow_hold_slack, flow_violations | >= 0 ns, 0 | 0.227, 0 |  |  |  | flow, routed sequencer |
 
-The rows that stay open, with their reasons, are in signoff/pending: the model's agreement, the logic bench and reset test, the flow's slack and violations, and the drawn bridge in the whole circuit. The stretch CW rejection of 15 dB is not reached at any corner.
+The typical corner's rf run, the test-mode reading and the buffer's stability on this circuit are in the CI run of f5b686f, which had not finished when this commit was made, so they are not shown here. In the CI run of 511037e, before the bridge was drawn into the whole circuit, testmode read 5.54 mV at worst over its 24 samples against 15 mV, and testbuf's phase margin was 65.1 degrees at worst against 50. Power at tt rose from 6.21 mW on the schematic bridge to 7.41 mW on the extraction, mostly from the drawn wiring on the switch gates and phase lines, and power-down current at ff_hot from 0.64 to 2.23 uA, from the six flops of standard-threshold devices on the always-on supply.
 
-The drawn bridge alone (bridge_rf on its extraction with the kit flops, layout/bridge.toml, in the CI run of 511037e) read 11.67 dB of CW rejection at tt, 9.06 dB at ss_hot and 11.61 dB at ff_hot against 10 dB, with 2.77, 3.05 and 2.84 dB of loss. doc/design_notes.md gives the cause (the retime flop's drawn r line) and the crossed-corner runs.
+The rows that stay open, with their reasons, are in signoff/pending: the flow's setup slack at its slow corner, and the parts of the model and the datasheet not built yet. The stretch CW rejection of 15 dB is not reached at any corner, and the stretch noise figure is not estimated yet.
 
 ## Use
 
@@ -97,16 +100,18 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## CPU time
 
-Simulated time and CPU of each bench at tt, each from `/usr/bin/time signoff sim signoff/olesift.toml BENCH --corner tt` (or `signoff/bridge.toml` for bridge_rf) while other runs kept the 8-core machine loaded, and of the whole CI run (`bash .ci/run` in a fresh clone, `signoff run` on 8 workers).
+Simulated time and CPU of each bench at tt on the extracted bridge, from the fresh-clone CI runs of f31eed8 and f5b686f (`bash .ci/run`, `signoff run` on 8 workers, with other runs loading the machine), and of the command benches by hand.
 
 | run | simulated time | CPU at tt |
 |---|---|---|
-| rf | 850 ns matched with two wakes, then 300 ns CW | 2,161 s (schematic bridge) |
-| orthogonal | 400 ns code B, then 300 ns each of C and A | 2,032 s (drawn bridge's extraction) |
-| testmode, one sample (the row runs 6 at each of 4 corners) | 2.925 µs at a 20 MHz clock | 200 to 230 s |
-| powerdown | 430 ns and a DC point | about 450 s |
+| rf, with the model's block runs | 850 ns matched with two wakes, then 300 ns CW; the model about 60 s | over 3,000 s (over 63 minutes wall) |
+| orthogonal | 400 ns code B, then 300 ns each of C and A | about 2,900 s (about 50 minutes wall) |
+| testmode, one sample (the row runs 6 at each of 4 corners) | 2.925 µs at a 20 MHz clock | not timed on the extraction (200 to 230 s on the schematic bridge) |
+| powerdown | 430 ns and a DC point | not timed on the extraction (about 450 s on the schematic bridge) |
 | stability | AC and DC points | 2 s |
-| bridge_rf (layout/bridge.toml, by hand) | 500 ns matched, then 300 ns CW | 605 s (extraction) |
-| whole CI run of 511037e (bridge.toml and olesift.toml) | every bench at its corners, 24 testmode samples | 25,166 s CPU, 65 min wall |
+| logic | 10.4 µs of RTL in Icarus | 2 s |
+| flow | the stock flow and four timing views | 170 to 200 s on 2 cores |
+| bridge_rf (signoff/bridge.toml, three corners) | 500 ns matched, then 300 ns CW | 693 s wall for the three |
+| `make model` at tt | block runs and the state model | about 130 s |
 
-This machine ran a whole-circuit transient at about 1.9 core-seconds per simulated ns under full load, against 1.0 on the machine of the first CI run. At the first run's rates the benches of signoff/olesift.toml come to about 13,000 core-seconds (rf 4,600, orthogonal 4,000, testmode 2,900, powerdown 840, the rest about 700), which misses the 12,500 core-second aim by about 4%, because the 50 ps step limit that the plan counted on moved the figures by more than 0.05 dB and saved at most 5% (doc/design_notes.md). rf and orthogonal set `minutes` to 90 and 80, about twice their slowest runs here (42 and 35 minutes). The CI run here took 65 minutes, over the 30-minute aim and inside CI's 120 minutes.
+The extraction made the whole-circuit runs about 1.5 times slower than on the schematic bridge (rf at tt 2,161 s before). The fresh-clone CI run of f31eed8 was stopped after 86 minutes, with bridge.toml passed and olesift.toml in its testmode samples, and the run of f5b686f had passed bridge.toml in 21 minutes and was in its rf and orthogonal runs when this commit was made. The whole CI run therefore takes about 100 minutes on this machine, well over the 30-minute aim and close to CI's 120 minutes; it misses the 12,500 core-second aim by about a factor of three. rf and orthogonal set `minutes` to 150 and 120, about twice their runs here. Cutting the run back means either a lighter extraction for the whole circuit (for example the couplings lumped to ground) or shorter RF runs, each of which must first be shown to move no figure by more than 0.05 dB.
