@@ -40,6 +40,23 @@ Row k at chip n is (-1)^popcount(k AND n), and the code pin is 1 for a +1 chip, 
 | source and load at rf | 50 Ω each, the load with the receiver input model (1 pF, and 50 Ω behind 100 pF) |
 | tester pin at tout | 2 pF of pad, then 30 pF in parallel with 1 MΩ |
 
+## Performance
+
+Rows at 433.92 MHz from 50 Ω with the receiver input model, on the extracted bridge (drawn wiring resistance on the kit's metal and via models) with every other block as transistors. Each figure is the worst of its corner's runs. Runs: rf and orthogonal from the fresh-clone CI run of f31eed8, bridge_rf from the CI run of f5b686f, power-down from a hand run of b42cd9d, and the model from hand runs of model/run.py.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| CW rejection against code A (dB) | >= 10 | | 12.44 | 10.92 | 12.68 |
+| insertion loss of code A (dB) | <= 4.5 | | 2.02 | 2.06 | 2.40 |
+| rejection of code C through filter B (dB) | >= 10 | 12.69 | 12.53 | 10.97 | 12.50 |
+| enable to within 1 dB of the settled matched amplitude (ns) | <= 400 | | 115 | 115 | 87.3 |
+| power with code B (mW) | <= 8 | 7.41 | | | |
+| power-down current (µA) | <= 5 | | | | 2.23 |
+| CW rejection of the bridge alone, ideal phases (dB) | >= 10 | 12.53 | | 10.46 | 12.49 |
+| model CW rejection (dB) | | 13.53 | 11.65 | 11.06 | 13.54 |
+
+The typical corner's rf figures were not yet read when this revision was written. The model agrees with the transistors on CW rejection within 0.86 dB at the three other corners (limit 1.5 dB). At tt with six fixed-seed mismatch samples, bridge_rf reads 12.45 to 12.67 dB.
+
 ## Code timing
 
 The sequencer launches the next chip's code from one flip-flop on the rise of lo_clk, which rises with ph3. In the bridge, retime flop ra takes it on the next rise of ph3 for paths 1 and 2, and rb on the rise of ph2 three quarters of a cycle after lo_clk for paths 3 and 4. The code flop of path i samples its retime flop on the rise of ph(i+1), right after phase i ends. The new chip starts on the rise of ph3 two LO cycles after the sequencer's edge, with paths 3 and 4 first and paths 1 and 2 in the next cycle. The sequencer's clock to code must therefore fit three quarters of an LO cycle less rb's setup (1.67 ns at 450 MHz).
