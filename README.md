@@ -37,7 +37,7 @@ Every whole-circuit row below simulates the drawn bridge's extraction (capacitan
 | flow_setup_slack | >= 0 ns | -0.325 |  |  |  | flow, routed sequencer at ss_n40C_1v60, pending |
 | flow_hold_slack, flow_violations | >= 0 ns, 0 | 0.227, 0 |  |  |  | flow, routed sequencer |
 
-The typical corner's rf run, the test-mode reading and the buffer's stability on this circuit are in the CI run of f5b686f, which had not finished when this commit was made, so they are not shown here. In the CI run of 511037e, before the bridge was drawn into the whole circuit, testmode read 5.54 mV at worst over its 24 samples against 15 mV, and testbuf's phase margin was 65.1 degrees at worst against 50. Power at tt rose from 6.21 mW on the schematic bridge to 7.41 mW on the extraction, mostly from the drawn wiring on the switch gates and phase lines, and power-down current at ff_hot from 0.64 to 2.23 uA, from the six flops of standard-threshold devices on the always-on supply.
+The typical corner's rf run, the test-mode row with its 24 samples and the buffer's stability on this circuit are in the CI run of f5b686f, which had not finished when this commit was made, so they are not shown here. A hand testmode run at ss_hot without mismatch read 2.92 mV at worst on the extraction, and in the CI run of f5b686f the rf run at ss_hot printed the model's agreement as 0.14 dB, as in the hand run. In the CI run of 511037e, before the bridge was drawn into the whole circuit, testmode read 5.54 mV at worst over its 24 samples against 15 mV, and testbuf's phase margin was 65.1 degrees at worst against 50. Power at tt rose from 6.21 mW on the schematic bridge to 7.41 mW on the extraction, mostly from the drawn wiring on the switch gates and phase lines, and power-down current at ff_hot from 0.64 to 2.23 uA, from the six flops of standard-threshold devices on the always-on supply.
 
 The rows that stay open, with their reasons, are in signoff/pending: the flow's setup slack at its slow corner, and the parts of the model and the datasheet not built yet. The stretch CW rejection of 15 dB is not reached at any corner, and the stretch noise figure is not estimated yet.
 
@@ -106,7 +106,7 @@ Simulated time and CPU of each bench at tt on the extracted bridge, from the fre
 |---|---|---|
 | rf, with the model's block runs | 850 ns matched with two wakes, then 300 ns CW; the model about 60 s | over 3,000 s (over 63 minutes wall) |
 | orthogonal | 400 ns code B, then 300 ns each of C and A | about 2,900 s (about 50 minutes wall) |
-| testmode, one sample (the row runs 6 at each of 4 corners) | 2.925 µs at a 20 MHz clock | not timed on the extraction (200 to 230 s on the schematic bridge) |
+| testmode, one sample (the row runs 6 at each of 4 corners) | 2.925 µs at a 20 MHz clock | 331 s (hand run at ss_hot without mismatch) |
 | powerdown | 430 ns and a DC point | not timed on the extraction (about 450 s on the schematic bridge) |
 | stability | AC and DC points | 2 s |
 | logic | 10.4 µs of RTL in Icarus | 2 s |
