@@ -21,7 +21,7 @@ Each of the four paths holds one floating 400 pF capacitor between plates a and 
 
 ## Results
 
-Every whole-circuit row below simulates the drawn bridge's extraction (capacitance, fingers merged) with its drawn wiring resistance on the kit's metal and via models, the other blocks as hand-written transistor netlists with junction areas and estimated wire loads, and the sequencer synthesized onto the kit's cells and simulated from their layout with its capacitance. The worst value over the corner's runs is shown. The rf, orthogonal and bridge_rf figures come from the fresh-clone CI runs of f31eed8 and f5b686f, whose circuits this commit keeps. The model's figures come from hand runs of model/run.py on the corners' netlists of hand rf runs of the same circuit, the logic and flow rows from `signoff sim signoff/olesift.toml logic` and `flow` on this tree.
+Every whole-circuit row below simulates the drawn bridge's extraction (capacitance, fingers merged) with its drawn wiring resistance on the kit's metal and via models, the other blocks as hand-written transistor netlists with junction areas and estimated wire loads, and the sequencer synthesized onto the kit's cells and simulated from their layout with its capacitance. The worst value over the corner's runs is shown. The rf, orthogonal and bridge_rf figures come from the fresh-clone CI runs of f31eed8 and f5b686f, whose circuits this commit keeps. The model's agreement comes from the rf runs of the CI run of f5b686f, the logic and flow rows from `signoff sim signoff/olesift.toml logic` and `flow` on this tree.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench, source and run |
 |---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Every whole-circuit row below simulates the drawn bridge's extraction (capacitan
 | power | <= 8 mW | 7.41 |  |  |  | orthogonal (code B), extracted bridge, CI run of f31eed8 |
 | powerdown_current | <= 5 uA |  |  |  | 2.23 | powerdown, extracted bridge, hand run of b42cd9d |
 | bridge cw_rejection | >= 10 dB | 12.53 |  | 10.46 | 12.49 | bridge_rf (signoff/bridge.toml), extracted bridge, CI run of f5b686f |
-| model_agreement | <= 1.5 dB | see below | 0.80 | 0.14 | 0.86 | the model (13.53, 11.65, 11.06, 13.54 dB at the four corners) against rf |
+| model_agreement | <= 1.5 dB | see below | 0.82 | 0.14 | 0.86 | rf, the model (11.62, 11.06 and 13.54 dB) against the extracted bridge, CI run of f5b686f |
 | logic_bench, logic_reset | 0 | 0, 0 |  |  |  | logic, RTL in Icarus |
 | flow_setup_slack | >= 0 ns | -0.325 |  |  |  | flow, routed sequencer at ss_n40C_1v60, pending |
 | flow_hold_slack, flow_violations | >= 0 ns, 0 | 0.227, 0 |  |  |  | flow, routed sequencer |

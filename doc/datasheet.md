@@ -42,7 +42,7 @@ Row k at chip n is (-1)^popcount(k AND n), and the code pin is 1 for a +1 chip, 
 
 ## Performance
 
-Rows at 433.92 MHz from 50 Ω with the receiver input model, on the extracted bridge (drawn wiring resistance on the kit's metal and via models) with every other block as transistors. Each figure is the worst of its corner's runs. Runs: rf and orthogonal from the fresh-clone CI run of f31eed8, bridge_rf from the CI run of f5b686f, power-down from a hand run of b42cd9d, and the model from hand runs of model/run.py.
+Rows at 433.92 MHz from 50 Ω with the receiver input model, on the extracted bridge (drawn wiring resistance on the kit's metal and via models) with every other block as transistors. Each figure is the worst of its corner's runs. Runs: rf and orthogonal from the fresh-clone CI run of f31eed8, bridge_rf and the model at ss_cold, ss_hot and ff_hot from the CI run of f5b686f, the model at tt from `make model`, and power-down from a hand run of b42cd9d.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -53,9 +53,9 @@ Rows at 433.92 MHz from 50 Ω with the receiver input model, on the extracted br
 | power with code B (mW) | <= 8 | 7.41 | | | |
 | power-down current (µA) | <= 5 | | | | 2.23 |
 | CW rejection of the bridge alone, ideal phases (dB) | >= 10 | 12.53 | | 10.46 | 12.49 |
-| model CW rejection (dB) | | 13.53 | 11.65 | 11.06 | 13.54 |
+| model CW rejection (dB) | | 13.53 | 11.62 | 11.06 | 13.54 |
 
-The typical corner's rf figures were not yet read when this revision was written. The model agrees with the transistors on CW rejection within 0.86 dB at the three other corners (limit 1.5 dB). At tt with six fixed-seed mismatch samples, bridge_rf reads 12.45 to 12.67 dB.
+The typical corner's rf figures were not yet read when this revision was written. The model agrees with the transistors on CW rejection within 0.86 dB at the three other corners (limit 1.5 dB). The model's insertion loss is 0.6 to 1.0 dB below the transistors', since it carries neither the plates' parasitic capacitance nor the charge that a plate switch injects. At tt with six fixed-seed mismatch samples, bridge_rf reads 12.45 to 12.67 dB.
 
 ## Code timing
 
