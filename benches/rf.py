@@ -117,6 +117,10 @@ def model_figures(folder, cw_rejection_db):
         "model_rejection_b_db": found["rejection_b_db"],
         "model_rejection_c_db": found["rejection_c_db"],
         "model_drive_power_mw": found["drive_power_mw"],
+        "model_mim_sigma_ppm": found["mim_sigma_ppm"],
+        "model_mismatch_cost_db": found["mismatch_cost_db"],
+        "model_cw_rejection_low_mim_db": found["cw_rejection_low_mim_db"],
+        "model_noise_figure_db": found["noise_figure_db"],
     }
 
 

@@ -138,23 +138,131 @@ echo plate_gate_f = $&plate
     return printed(log, "rf_gate_f"), printed(log, "plate_gate_f")
 
 
-def path_cap_f(folder, header, netlist):
-    """Capacitance of a capbank path from plate a to plate b at f_lo, with run high so that the reset is off."""
+def path_cap_f(folder, header, netlist, name="capbank"):
+    """Capacitance of a capbank path from plate a to plate b at f_lo, with run high so that the reset is off,
+    and the corner's MIM matching figure and width offset as the kit sets them."""
     deck = f"""olesift model: capacitance
 {header_lines(header, netlist)}
 vsupply vdd 0 {{vdd}}
 vrun run 0 {{vdd}}
 vpath a1 0 dc 0 ac 1
 xcap a1 0 0 0 0 0 0 0 run vdd 0 capbank
+vmatching matching 0 {{sw_mm_cmim}}
+voffset offset 0 {{sw_cap_mim_dw}}
 .control
+op
+let matching = v(matching)
+let offset = v(offset)*1e6
+echo mim_matching = $&matching
+echo mim_dw_um = $&offset
 ac lin 1 433.92meg 433.92meg
 let cap = abs(imag(i(vpath)))/(2*pi*433.92e6)
 echo path_cap_f = $&cap
 .endc
 .end
 """
-    log = run_deck(folder, "capbank", deck)
-    return printed(log, "path_cap_f")
+    log = run_deck(folder, name, deck)
+    return {key: printed(log, key) for key in ("path_cap_f", "mim_matching", "mim_dw_um")}
+
+
+def mim_units(text=None):
+    """Width and length (um) and unit count of a capbank path's MIM capacitor as circuits/capbank.spice draws it."""
+    text = (ROOT / "circuits/capbank.spice").read_text() if text is None else text
+    for line in text.split("\n"):
+        fields = line.split()
+        if len(fields) > 3 and fields[3] == "sky130_fd_pr__cap_mim_m3_1":
+            sizes = dict(field.lower().split("=", 1) for field in fields[4:] if "=" in field)
+            try:
+                units = float(sizes.get("m", sizes.get("mult", "1")))
+                return float(sizes["w"]), float(sizes["l"]), units
+            except (KeyError, ValueError):
+                raise BlockError(f"unreadable MIM sizes in {line.strip()!r}") from None
+    raise BlockError("no MIM capacitor in the capbank")
+
+
+def included_path(folder, name):
+    return (Path(folder) / name.strip("'\"")).resolve()
+
+
+def expanded_header(header):
+    """The header's lines with every .lib section written out and every include made absolute."""
+    header = Path(header)
+    lines = []
+    for line in header.read_text().split("\n"):
+        library = re.match(r"\s*\.lib\s+(\S+)\s+(\S+)\s*$", line, re.I)
+        include = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.I)
+        if library:
+            lines += library_section(included_path(header.parent, library[1]), library[2])
+        elif include:
+            lines.append(f".include {included_path(header.parent, include[1])}")
+        else:
+            lines.append(line)
+    return lines
+
+
+def library_section(library, section):
+    if not library.exists():
+        raise BlockError(f"{library} is missing")
+    lines, inside = [], False
+    for line in library.read_text().split("\n"):
+        if re.match(rf"\s*\.lib\s+{re.escape(section)}\s*$", line, re.I):
+            inside = True
+        elif inside and re.match(r"\s*\.endl\b", line, re.I):
+            return lines
+        elif inside:
+            include = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.I)
+            lines.append(f".include {included_path(library.parent, include[1])}" if include else line)
+    raise BlockError(f"no section {section} in {library}")
+
+
+def low_mim_header(header, folder):
+    """A copy of the corner's header with the kit's low MIM capacitance in place of its own."""
+    text = "\n".join(expanded_header(header)) + "\n"
+    text = re.sub(r"parameters_cap_(high|nom)\.spice", "parameters_cap_low.spice", text)
+    # the kit has no typical-resistance file with low capacitance, so res_typical__cap_typical stays;
+    # the MIM model takes its value from parameters_cap alone
+    text = re.sub(r"rescap/res_(high|low)__cap_high", r"rescap/res_\1__cap_low", text)
+    if not re.search(r"(?m)^\.include\s+\S*parameters_cap_low\.spice$", text):
+        raise BlockError(f"{header} includes no capacitor parameters of the kit")
+    for included in re.findall(r"(?m)^\.include\s+(\S+)$", text):
+        if not Path(included).exists():
+            raise BlockError(f"{included} is missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header_low_mim.spice"
+    path.write_text(text)
+    return path
+
+
+def noise_densities(folder, header, netlist, f_lo=433.92e6):
+    """Noise at f_lo of a conducting path (rf switch and plate switch in series, gates at vdd) as an open-circuit
+    voltage density, its resistance, and the noise current density of rfbias."""
+    deck = f"""olesift model: noise
+{header_lines(header, netlist)}
+vgate gate 0 {{vdd}}
+iswitch 0 rf dc 0 ac 1
+xrf rf gate plate 0 {bridge_device('xsa')}
+xplate plate gate 0 0 {bridge_device('xta')}
+ibias 0 bias dc 0 ac 1
+xbias bias 0 rfbias
+.control
+ac lin 1 {f_lo} {f_lo}
+let ohm = real(v(rf))
+echo noise_switch_ohm = $&ohm
+noise v(rf) iswitch lin 1 {f_lo} {f_lo}
+let density = onoise_spectrum*onoise_spectrum
+echo noise_switch_v2 = $&density
+noise v(bias) ibias lin 1 {f_lo} {f_lo}
+let density = inoise_spectrum*inoise_spectrum
+echo noise_bias_a2 = $&density
+.endc
+.end
+"""
+    log = run_deck(folder, "noise", deck)
+    found = {key: printed(log, key) for key in ("noise_switch_ohm", "noise_switch_v2", "noise_bias_a2")}
+    # some of the kit's resistor models are noiseless, and rfbias would then drop out of the estimate unseen
+    if not found["noise_bias_a2"] > 0 or not found["noise_switch_v2"] > 0:
+        raise BlockError(f"a noise source gave no noise: {found}")
+    return found
 
 
 def gate_waveforms(folder, header, netlist, f_lo, flat):
@@ -238,18 +346,29 @@ def parameters(folder, header, netlist, f_lo=433.92e6):
     rf_ohm, plate_ohm = switch_ohm(folder, header)
     rf_gate, plate_gate = gate_cap_f(folder, header)
     cap = path_cap_f(folder, header, netlist)
+    low_mim = path_cap_f(folder, low_mim_header(header, folder), netlist, "capbank_low_mim")
+    noise = noise_densities(folder, header, netlist, f_lo)
     wiring = wiring_ohm(folder, header)
     gates = gate_waveforms(folder, header, netlist, f_lo, flat)
     gate_volts, rf_ohm_curve = rf_switch_curve(folder, header)
-    return {
+    mim_w, mim_l, mim_count = mim_units()
+    values = {
         "rf_switch_ohm": rf_ohm,
         "plate_switch_ohm": plate_ohm,
         "rf_gate_f": rf_gate,
         "plate_gate_f": plate_gate,
         "wiring_ohm": wiring,
-        "path_cap_f": cap,
+        "path_cap_f": cap["path_cap_f"],
+        "path_cap_low_mim_f": low_mim["path_cap_f"],
+        "mim_matching": cap["mim_matching"],
+        "mim_dw_um": cap["mim_dw_um"],
+        "mim_w_um": mim_w,
+        "mim_l_um": mim_l,
+        "mim_units": mim_count,
         "gate_v": gates.tolist(),
         "curve_gate_v": gate_volts.tolist(),
         "curve_ohm": rf_ohm_curve.tolist(),
         "extracted": flat,
     }
+    values.update(noise)
+    return values

@@ -6,6 +6,7 @@ run works in $SIGNOFF_DIR.
 """
 
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -17,6 +18,11 @@ import numpy as np  # noqa: E402
 from model import blocks, paths  # noqa: E402
 
 F_LO = 433.92e6
+BOLTZMANN = 1.380649e-23
+# reference temperature of the noise figure
+T0 = 290.0
+# sign of each path's spread, two paths high and two low
+SPREAD_PATTERNS = ((1, 1, -1, -1), (1, -1, 1, -1), (1, -1, -1, 1))
 
 
 def cycle_conductance(values):
@@ -26,13 +32,13 @@ def cycle_conductance(values):
     return 1.0 / (np.abs(rf_ohm) + values["plate_switch_ohm"] + values["wiring_ohm"])
 
 
-def model_paths(values, f_lo=F_LO):
-    """The four paths from the block runs."""
+def model_paths(values, f_lo=F_LO, cap_f=None):
+    """The four paths from the block runs, with the capacitance of each path when given."""
     loop = values["rf_switch_ohm"] + values["plate_switch_ohm"] + values["wiring_ohm"]
     return paths.Paths(
         f_lo=f_lo,
         switch_ohm=[loop] * paths.PATHS,
-        cap_f=[values["path_cap_f"]] * paths.PATHS,
+        cap_f=list(cap_f) if cap_f is not None else [values["path_cap_f"]] * paths.PATHS,
         cycle_conductance=cycle_conductance(values),
         steps_per_cycle=128,
     )
@@ -43,17 +49,88 @@ def drive_power_w(values, vdd, f_lo=F_LO):
     return paths.PATHS * values["rf_gate_f"] * vdd ** 2 * f_lo
 
 
+def mim_sigma(matching, width_um, length_um, units, offset_um=0.0):
+    """Relative sigma of a capacitor of parallel MIM units, sw_mm_cmim / sqrt(wc lc m) with wc = w + dw and
+    lc = l + dw in um, as the kit's MIM model writes it."""
+    values = (matching, width_um + offset_um, length_um + offset_um, units)
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise ValueError(f"MIM matching and sizes must be positive and finite: {values}")
+    return matching / math.sqrt((width_um + offset_um) * (length_um + offset_um) * units)
+
+
+def mismatch_cost_db(rejection_db, cap_f, sigma, nominal_db, spread=3.0):
+    """Worst CW rejection over SPREAD_PATTERNS with the paths at cap_f (1 + spread sigma s), less the nominal.
+    It is negative when mismatch costs rejection."""
+    if not (math.isfinite(sigma) and sigma > 0 and math.isfinite(nominal_db)):
+        raise ValueError(f"mismatch needs a positive sigma and a nominal rejection: {sigma}, {nominal_db}")
+    spreads = [[cap_f * (1 + spread * sigma * sign) for sign in pattern] for pattern in SPREAD_PATTERNS]
+    worst = min(rejection_db(caps) for caps in spreads)
+    if not math.isfinite(worst):
+        raise ValueError("a spread gave no rejection")
+    return worst - nominal_db
+
+
+def cw_rejection_db(path_model, row=2):
+    return paths.loss_db(path_model, row, "cw") - paths.loss_db(path_model, row, "code")
+
+
+def noise_figure_db(insertion_loss_db, switch_ohm, switch_v2, bias_a2, source_ohm=50.0, load_ohm=50.0):
+    """Noise figure at f_lo of the filter between source and load, as a model estimate.
+
+    The matched code's insertion loss IL gives the filter's shunt impedance at f_lo,
+    Zf = R / (10^(IL/20) - 1) with R = Rs || RL, which in the ideal 4-path is Rsw + Rsh with
+    Rsh = 8R / (pi^2 - 8). The loss is the main contributor: Rsh stands for the source's and the
+    load's noise folded from the LO harmonics, taken at T0, and the conducting switches replace their
+    share Rsw with their own open-circuit noise e_sw^2. rfbias adds its noise current i_b^2. Against the
+    source's 4kT0/Rs, with the load's own noise left out,
+
+        F = 1 + Rs (4kT0 (Zf - Rsw) + e_sw^2) / (4kT0 Zf^2) + Rs i_b^2 / (4kT0)
+
+    (Direct-Sequence Spread-Spectrum Techniques at the Antenna with CMOS SOI, Chapter 2.2, Appendix A
+    and Chapter 2.5.4, IIP3 and NF). For a plain resistor Zf at T0 this is 1 + Rs / Zf. The
+    measured 6 dB there with Walsh-16, 1.6 to 2.7 dB above the IL, also carries baluns and lines,
+    which this estimate does not.
+    """
+    values = (insertion_loss_db, switch_ohm, switch_v2, bias_a2, source_ohm, load_ohm)
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise ValueError(f"the noise figure needs positive and finite inputs: {values}")
+    thevenin_ohm = source_ohm * load_ohm / (source_ohm + load_ohm)
+    shunt_ohm = thevenin_ohm / (10 ** (insertion_loss_db / 20) - 1)
+    if switch_ohm > shunt_ohm:
+        raise ValueError(f"the switches ({switch_ohm:.2f} ohm) exceed the shunt impedance ({shunt_ohm:.2f} ohm)")
+    thermal = 4 * BOLTZMANN * T0
+    factor = (1 + source_ohm * (thermal * (shunt_ohm - switch_ohm) + switch_v2) / (thermal * shunt_ohm ** 2)
+              + source_ohm * bias_a2 / thermal)
+    return 10 * math.log10(factor)
+
+
 def corner_figures(folder, header, netlist, vdd):
     """Block runs at the corner in folder, then the model's figures and the parameters they came from."""
     values = blocks.parameters(Path(folder), header, netlist)
-    figures = paths.figures(model_paths(values))
     Path(folder, "parameters.json").write_text(json.dumps(values, indent=1))
+    figures = paths.figures(model_paths(values))
+
+    sigma = mim_sigma(values["mim_matching"], values["mim_w_um"], values["mim_l_um"], values["mim_units"],
+                      values["mim_dw_um"])
+    mismatch = mismatch_cost_db(lambda caps: cw_rejection_db(model_paths(values, cap_f=caps)),
+                                values["path_cap_f"], sigma, figures["cw_rejection_db"])
+    low_mim = cw_rejection_db(model_paths(values, cap_f=[values["path_cap_low_mim_f"]] * paths.PATHS))
+    noise = noise_figure_db(figures["insertion_loss_db"], values["noise_switch_ohm"], values["noise_switch_v2"],
+                            values["noise_bias_a2"])
+
     result = {
         "loop_ohm": values["rf_switch_ohm"] + values["plate_switch_ohm"] + values["wiring_ohm"],
         "path_cap_pf": values["path_cap_f"] * 1e12,
+        "path_cap_low_mim_pf": values["path_cap_low_mim_f"] * 1e12,
         "drive_power_mw": drive_power_w(values, vdd) * 1e3,
     }
     result.update(figures)
+    result.update({
+        "mim_sigma_ppm": sigma * 1e6,
+        "mismatch_cost_db": mismatch,
+        "cw_rejection_low_mim_db": low_mim,
+        "noise_figure_db": noise,
+    })
     return result
 
 
@@ -91,7 +168,7 @@ def typical_files(folder):
     if not bridge.exists():
         raise OSError(f"{bridge} is missing; make extraction writes it")
     netlist = folder / "cells.spice"
-    cells = [ROOT / "circuits/clockgen.spice", ROOT / "circuits/capbank.spice", bridge]
+    cells = [ROOT / "circuits/clockgen.spice", ROOT / "circuits/capbank.spice", ROOT / "circuits/rfbias.spice", bridge]
     netlist.write_text("".join(f".include {cell}\n" for cell in cells))
     return header, netlist
 
