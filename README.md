@@ -39,7 +39,7 @@ Every whole-circuit row below simulates the drawn bridge's extraction (capacitan
 
 The typical corner's rf run, the test-mode row with its 24 samples and the buffer's stability on this circuit are in the CI run of f5b686f, which had not finished when this commit was made, so they are not shown here. A hand testmode run at ss_hot without mismatch read 2.92 mV at worst on the extraction, and in the CI run of f5b686f the rf run at ss_hot printed the model's agreement as 0.14 dB, as in the hand run. In the CI run of 511037e, before the bridge was drawn into the whole circuit, testmode read 5.54 mV at worst over its 24 samples against 15 mV, and testbuf's phase margin was 65.1 degrees at worst against 50. Power at tt rose from 6.21 mW on the schematic bridge to 7.41 mW on the extraction, mostly from the drawn wiring on the switch gates and phase lines, and power-down current at ff_hot from 0.64 to 2.23 uA, from the six flops of standard-threshold devices on the always-on supply.
 
-The rows that stay open, with their reasons, are in signoff/pending: the flow's setup slack at its slow corner, and the parts of the model and the datasheet not built yet. The stretch CW rejection of 15 dB is not reached at any corner, and the stretch noise figure is not estimated yet.
+The rows that stay open, with their reasons, are in signoff/pending: the flow's setup slack at its slow corner, and the parts of the model and the datasheet not built yet. The stretch CW rejection of 15 dB is not reached at any corner, and the stretch noise figure is estimated by the model only, at 1.29 dB at tt from `make model`.
 
 ## Use
 
@@ -112,6 +112,6 @@ Simulated time and CPU of each bench at tt on the extracted bridge, from the fre
 | logic | 10.4 µs of RTL in Icarus | 2 s |
 | flow | the stock flow and four timing views | 170 to 200 s on 2 cores |
 | bridge_rf (signoff/bridge.toml, three corners) | 500 ns matched, then 300 ns CW | 693 s wall for the three |
-| `make model` at tt | block runs and the state model | about 130 s |
+| `make model` at tt | block runs and the state model | about 140 s |
 
 The extraction made the whole-circuit runs about 1.5 times slower than on the schematic bridge (rf at tt 2,161 s before). The fresh-clone CI run of f31eed8 was stopped after 86 minutes, with bridge.toml passed and olesift.toml in its testmode samples, and the run of f5b686f had passed bridge.toml in 21 minutes and was in its rf and orthogonal runs when this commit was made. The whole CI run therefore takes about 100 minutes on this machine, well over the 30-minute aim and close to CI's 120 minutes; it misses the 12,500 core-second aim by about a factor of three. rf and orthogonal set `minutes` to 150 and 120, about twice their runs here. Cutting the run back means either a lighter extraction for the whole circuit (for example the couplings lumped to ground) or shorter RF runs, each of which must first be shown to move no figure by more than 0.05 dB.

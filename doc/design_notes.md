@@ -236,6 +236,23 @@ Two first versions disagreed with the transistors. With conduction windows taken
 
 `make model` runs the same at tt outside signoff and fails when a figure misses the specification's limit. The planted fault tests/faults/capbank_units.patch (22 capacitor units a path instead of 220) takes the model's CW rejection at tt to 3.3 dB, and `make model` fails on it.
 
+## Capacitor mismatch, the low MIM value and the noise estimate
+
+The model also prints three figures that the specification does not bound (model_mismatch_cost_db, model_cw_rejection_low_mim_db and model_noise_figure_db, from the rf bench at every corner and from `make model`). They come from two more block runs, which take about 1 core-second at ss_hot with the sign-off header and 8 s at tt, where `make model` reads the kit through its .lib section.
+
+A path's 220 MIM units are taken as independent, so its relative sigma is sw_mm_cmim / sqrt(wc lc m) with wc and lc the drawn 30 µm plus the kit's width offset. The capacitance run reads both values from the kit at the corner, which gives 10.5 ppm. The four paths are then set to +3 and -3 sigma in three sign patterns, two paths high and two low, and the cost is the worst CW rejection less the nominal. It is below 0.0001 dB at tt and ss_hot, and every pattern raises the rejection very slightly (by 7e-8 and 3e-7 dB). A sigma of 1% would cost 0.002 dB at tt.
+
+For R12 the capacitance run is repeated with a copy of the corner's header in which the kit's capacitor parameters and rescap files take their low-capacitance versions. At tt the rescap files stay, because the kit has none with typical resistance and low capacitance, and the MIM model reads only the capacitor parameters.
+
+| corner | path capacitance (pF) | low MIM (pF) | CW rejection (dB) | CW rejection, low MIM (dB) | noise figure (dB) | insertion loss (dB) |
+|---|---|---|---|---|---|---|
+| tt | 399.99 | 353.75 | 13.53 | 13.28 | 1.29 | 1.39 |
+| ss_hot | 448.80 | 353.75 | 11.06 | 10.85 | 1.11 | 1.17 |
+
+The tt row is from `make model`. The ss_hot row is from model/run.py's corner_figures with the sign-off header of ss_hot and a cells file of clockgen, capbank, rfbias and the extraction, in a hand run. The low MIM value costs 0.21 dB at ss_hot, as R12 estimated, and leaves 10.85 dB against the 10.5 dB budget.
+
+The noise figure is a model estimate, since ngspice has no periodic noise analysis. An AC noise run at fLO gives the open-circuit noise of one conducting path (rf switch and plate switch in series, gates at VDD) and the noise current of rfbias. The matched code's insertion loss from the model gives the shunt impedance Zf at fLO, and F = 1 + Rs (4kT0 (Zf - Rsw) + e_sw²) / (4kT0 Zf²) + Rs i_b² / (4kT0), with Zf - Rsw taken at T0 because it stands for the source's and the load's noise folded from the LO harmonics (Direct-Sequence Spread-Spectrum Techniques at the Antenna with CMOS SOI, Chapter 2.5.4). The estimate lies slightly below the insertion loss, as it does for any lossy shunt when the load's own noise is not counted. The conducting path gives 0.74 (tt) to 0.82 (ss_hot) of its resistance's thermal noise, and rfbias reads as 34 kΩ of thermal noise. The run fails if either source gives no noise, because some of the kit's resistor models are noiseless. The 6 dB measured in that chapter with Walsh-16, 1.6 to 2.7 dB above its insertion loss, also carries baluns and lines, which this estimate does not.
+
 ## The sequencer's code path misses the flow's slow corner
 
 The stock flow (flow/run.sh, `make flow`) routes the sequencer with no routing, DRC or antenna violation and +0.227 ns of hold slack, but the setup slack to the code pin is -0.325 ns at ss_n40C_1v60 with the 5% derate. The code flop (dfstp_1, whose Q rises slowly, as in the bridge's kit flops above) takes 1.26 ns after a 0.43 ns clock tree, and rb's sample on ph2 leaves 1.37 ns at 450 MHz (three quarters of the cycle, less 50 ps of skew, rb's 0.15 ns setup and 0.1 ns of wire). Every internal path meets, the worst with +0.158 ns. The whole-circuit benches simulate the synthesized netlist without the flow's clock tree, input buffers and four upsized gates, and meet every corner at 1.7 V with it, while the flow's slow Liberty is at 1.6 V. The row stays pending. The ways out are a reset flop for code (dfrtp_1 takes 0.77 ns), which needs the reset value of code to be 1 by other means, or a bridge that samples code later than three quarters of a cycle.
