@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/olesift.toml
 
-.PHONY: all sequencer layout extraction layout-plot bridge-mismatch tables test rf model logic flow check signoff clean
+.PHONY: all sequencer layout extraction layout-plot rf-plot testmode-plot bridge-mismatch tables test rf model logic flow check signoff clean
 
 all: sequencer layout
 
@@ -42,6 +42,14 @@ test: sequencer layout
 # the rf bench at the typical corner, printing its figures
 rf: sequencer extraction
 	$(SIGNOFF) sim $(CONFIG) rf --corner tt
+
+# per-chip amplitude at rf through the two wakes and the CW run of `make rf` (needs matplotlib)
+rf-plot:
+	$(PYTHON) benches/plot_rf.py
+
+# every test-mode reading of the last `make signoff` against its level (needs matplotlib)
+testmode-plot:
+	$(PYTHON) benches/plot_testmode.py
 
 # the model at tt from its own block runs, failing past the specification's limits
 model: extraction
