@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/olesift.toml
 
-.PHONY: all sequencer layout extraction layout-plot rf-plot testmode-plot bridge-mismatch tables test rf model logic flow check signoff clean
+.PHONY: all sequencer layout extraction layout-plot rf-plot testmode-plot bridge-mismatch tables test rf model records records-plot wake-window logic flow check signoff clean
 
 all: sequencer layout
 
@@ -54,6 +54,19 @@ testmode-plot:
 # the model at tt from its own block runs, failing past the specification's limits
 model: extraction
 	$(PYTHON) model/run.py
+
+# the model at tt over a random-data record, every pair of codes and the fLO sweep (build/records/),
+# failing past the specification's limits after it has written its tables
+records: extraction
+	$(PYTHON) model/records.py
+
+# rejection against fLO from the last make records, drawn into doc/ (needs matplotlib)
+records-plot:
+	$(PYTHON) model/records_plot.py
+
+# en against ckp at the four corners, clockgen alone (build/wake_window/)
+wake-window:
+	$(PYTHON) benches/wake_window.py
 
 # the sequencer through the stock openroad flow on sky130hd (build/flow/), printing its slack and violations
 flow:

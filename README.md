@@ -62,6 +62,12 @@ Run the model at tt from its own block runs (it fails when a figure misses the s
     make logic
     make flow
 
+Run the model's long records at tt (random data on code A, every pair of codes and the fLO sweep, in build/records/, failing past the specification's limits), draw its rejection against fLO into doc/ (needs matplotlib), or find the window of en against ckp at the four corners from short clockgen runs:
+
+    make records
+    make records-plot
+    make wake-window
+
 Run the project's tests and then every sign-off configuration in signoff/, as CI does:
 
     make check

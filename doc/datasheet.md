@@ -67,7 +67,26 @@ Every bridge flop is forced to 1 while run is low, which is the sequencer's rese
 
 While en is low, ckp and ckn are blocked at the input receiver, run is low, every bridge switch is off with its gate held at vss, the driver header is off, capbank holds both plates of every path at vss, and testbuf is off. When en rises, run rises two clock periods later, the divider starts through a glitch-free clock gate, and the first ph1 comes a fixed number of ckp periods after the ckp edge that samples en. The sequencer leaves reset in the same step, and the capacitors charge with a time constant of about 48 ns. A sleep of at least 100 ns resets the capacitors fully.
 
-The window of en against ckp in which the start of the code moves by one ckp period has not been measured yet, and neither has the cost of the half-LO-cycle lag that it then gives.
+en is sampled on a falling edge of ckp. An en edge that arrives too close ahead of that fall is taken by the next one, and the first ph1, with every edge after it, then comes one ckp period later. The table gives the en offset at which this happens, counted from the rising ckp edge before it with both sources at half swing. It comes from `make wake-window`, which runs the schematic of clockgen alone at each corner with 25 fF on each phase, 20 fF on lo_clk and 150 fF on run, ckp and ckn at 867.84 MHz, and ckp, ckn and en from 50 Ω with 50 ps edges. The offset is bisected to 0.56 ps. Outside a band narrower than that, the first ph1 lies within 10 ps of one of its two slots, so in silicon the width of the window is set by the jitter of en against ckp rather than by clockgen.
+
+| corner | en offset after the ckp rise (ps) | ahead of the ckp fall (ps) | window width (ps) | first ph1 after the ckp rise, en earlier (ckp periods) |
+|---|---|---|---|---|
+| tt | 489.2 | 86.9 | below 0.6 | 2.65 |
+| ss_cold | 465.0 | 111.1 | below 0.6 | 2.69 |
+| ss_hot | 449.8 | 126.3 | below 0.6 | 2.70 |
+| ff_hot | 502.7 | 73.4 | below 0.6 | 2.63 |
+
+An en edge placed a quarter of a ckp period after a rising edge, as in the rf bench, clears the window by at least 186 ps (ss_hot).
+
+A late sample costs no timing inside the filter. The sequencer runs from lo_clk and leaves reset with run, so the code timing above moves as a whole by one ckp period, which is half an LO cycle. It does cost alignment with the received chips. Each new chip then starts on the rise of ph3 half an LO cycle (1.15 ns at 433.92 MHz, an eighth of a chip) after the signal's own chip edge, and across every sign change of the code the paths integrate that half cycle with the wrong sign. The half-cycle shift of the phases costs nothing by itself, since each path then takes the place of the path two phases on with the carrier's sign reversed, so CW sees the same filter. Counted around the period, code A changes sign 8 times and codes B and C 12 times, and the loss rises in about that proportion. The model at tt gives the figures below with the phases and the code half an LO cycle late (`make records`, model from block runs with the extracted bridge).
+
+| code | insertion loss (dB) | rise against aligned (dB) | CW rejection (dB) | worst other-code rejection (dB) |
+|---|---|---|---|---|
+| A | 2.36 | 0.97 | 12.57 | 12.57 |
+| B | 2.87 | 1.48 | 12.07 | 11.88 |
+| C | 2.87 | 1.48 | 12.07 | 11.88 |
+
+Every figure stays inside its limit at tt, with 1.88 dB of orthogonal rejection left at worst. Over the four corners the sampling point moves by 53 ps (449.8 to 502.7 ps after the rise), and an en edge inside that band can be taken by either fall, depending on the corner and the jitter. A receiver that times its chips from en and does not keep en out of the band will see the loss above on those wakes, about one in twenty when en is not synchronous with ckp.
 
 ## Test mode
 
@@ -90,6 +109,34 @@ The bridge is drawn by layout/bridge.py (`make layout`, plotted by `make layout-
 
 ![bridge layout](bridge_layout.png)
 
+## Long records
+
+These figures come from the model at tt (`make records`). Its switch, capacitor and wiring parameters and its rf gate waveforms come from block runs with the extracted bridge, made at each fLO because the gate waveforms depend on it. The source and load are 50 Ω each, a chip lasts four LO cycles at every fLO, and each loss is taken against the thru in fLO ± fLO/4.
+
+A record of 48 BPSK data bits from a fixed seed, one per code period and spread by code A, loses 2.93 dB over the record after its first four periods, against 1.39 dB for the code repeated without data, because each change of the data bit reverses the charge that every capacitor holds. Its worst single code period loses 5.08 dB.
+
+Rejection at 433.92 MHz of each signal (column) by each filter (row), in dB. Row 0 is the plain 4-path filter, and a signal on row 0 is CW.
+
+| filter | row 0 | A | B | C |
+|---|---|---|---|---|
+| row 0 | 0.00 | 13.21 | 13.19 | 13.19 |
+| A | 13.53 | 0.00 | 13.24 | 13.24 |
+| B | 13.56 | 13.50 | 0.00 | 13.32 |
+| C | 13.56 | 13.50 | 13.32 | 0.00 |
+
+Across fLO, with the insertion loss and CW rejection of code A and the worst rejection over every ordered pair of codes A, B and C:
+
+| fLO (MHz) | insertion loss (dB) | CW rejection (dB) | worst other-code rejection (dB) | worst pair |
+|---|---|---|---|---|
+| 300 | 1.43 | 12.79 | 12.32 | C through A |
+| 375 | 1.42 | 13.45 | 13.07 | C through A |
+| 433.92 | 1.39 | 13.53 | 13.24 | B (and C) through A |
+| 450 | 1.30 | 12.76 | 12.54 | B through A |
+
+![rejection against fLO, model at tt](records_rejection.png)
+
+The model's insertion loss is 0.6 to 1.0 dB below the transistors' at the corners where both were run (see Performance), so the circuit's losses are expected to be higher than those above.
+
 ## Open items
 
-signoff/pending lists what is not met or not built. At this revision it holds the model's noise figure, capacitor mismatch, injected charge, long records and fLO sweep, the setup slack of the routed sequencer at the flow's slow corner, and the parts of this datasheet that are not written yet.
+signoff/pending lists what is not met or not built. At this revision it holds the model's noise figure, capacitor mismatch, injected charge, long records and fLO sweep, the setup slack of the routed sequencer at the flow's slow corner, and the parts of this datasheet that are not written yet. The long records, the fLO sweep, the en-to-ckp wake window and the plot of rejection against fLO that it still lists are now given above.
