@@ -64,7 +64,8 @@ rtester tout 0 1meg
 
 xdut rf ckp ckn en code_sel0 code_sel1 test_en path_sel0 path_sel1 tout vdd 0 olesift
 
-.options klu
+* device bypass cuts the cpu by about a third, and without it the operating point at tt falls back to a slow transient search
+.options klu bypass=1
 .meas tran p_flo param='flo'
 .meas tran p_ten2 param='ten2'
 .meas tran p_tgrid1 param='tgrid1'

@@ -25,8 +25,8 @@ The architecture was reviewed before design work by reviewers who had only the s
    * - R3
      - Reset flop, xor and mux in the code path took 1.0 to 1.8 ns at the slow corner against 1.11 ns, so every chip started one LO cycle late.
      - serious
-     - One code flip-flop drives the code pin and the bridge retimes it one LO cycle later on ph3.
-     - rf and orthogonal benches at ss_cold and ss_hot; flow_setup_slack with an output delay on code (rb's ph2 sample since R24), which misses by 0.325 ns at the flow's slow corner and stands in signoff/pending.
+     - One code flip-flop, followed by one inverter, drives the code pin and the bridge retimes it one LO cycle later on ph3.
+     - rf and orthogonal benches at ss_cold and ss_hot; flow_setup_slack with an output delay on code (rb's ph2 sample since R24), met with 0.073 ns at the flow's slow corner once the code flop became a reset flop.
    * - R4
      - Path 1's latch was transparent during the ph3 that clocked the retime flop, and the plate swaps had 0.5 ns at ss.
      - serious

@@ -26,6 +26,6 @@ export HOLD_SLACK_MARGIN = 0.05
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.28 54.4
 
-# code leaves its flop straight for the pin, as in the RTL, so only the
+# code leaves its flop through one inverter, as in the RTL, so only the
 # inputs get port buffers
 export BUFFER_PORTS_ARGS = -inputs

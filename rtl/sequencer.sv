@@ -53,17 +53,24 @@ module sequencer (
         end
     end
 
-    // code flop, nothing may follow it on the way to the pin
+    // code flop
+    // The flop holds code inverted, so that it is a reset flop, and one
+    // inverter drives the pin. The kit's reset flop and the inverter reach
+    // the pin sooner than its set flop alone, which rb's ph2 sample needs
+    // at the slow corner.
     logic [3:0] sign;
+    logic       code_n;
 
     assign sign = {1'b0, sign_c, sign_b, chip[1]};
 
     always_ff @(posedge lo_clk or negedge run) begin
         if (!run)
-            code <= 1'b1;
+            code_n <= 1'b0;
         else
-            code <= ~sign[code_sel];
+            code_n <= sign[code_sel];
     end
+
+    assign code = ~code_n;
 
     // test decode
     assign buf_en = test_en & run;

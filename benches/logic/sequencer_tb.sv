@@ -119,7 +119,7 @@ module sequencer_tb;
         end
     end
 
-    // the code flop alone drives the pin, so code may change only at a rise or in reset
+    // code comes from its flop through one inverter, so it may change only at a rise or in reset
     int last_rise = -1;
 
     always @(posedge lo_clk)

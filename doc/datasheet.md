@@ -59,7 +59,7 @@ The typical corner's rf figures were not yet read when this revision was written
 
 ## Code timing
 
-The sequencer launches the next chip's code from one flip-flop on the rise of lo_clk, which rises with ph3. In the bridge, retime flop ra takes it on the next rise of ph3 for paths 1 and 2, and rb on the rise of ph2 three quarters of a cycle after lo_clk for paths 3 and 4. The code flop of path i samples its retime flop on the rise of ph(i+1), right after phase i ends. The new chip starts on the rise of ph3 two LO cycles after the sequencer's edge, with paths 3 and 4 first and paths 1 and 2 in the next cycle. The sequencer's clock to code must therefore fit three quarters of an LO cycle less rb's setup (1.67 ns at 450 MHz).
+The sequencer launches the next chip's code on the rise of lo_clk from a reset flip-flop that holds it inverted, through one inverter, which rises with ph3. In the bridge, retime flop ra takes it on the next rise of ph3 for paths 1 and 2, and rb on the rise of ph2 three quarters of a cycle after lo_clk for paths 3 and 4. The code flop of path i samples its retime flop on the rise of ph(i+1), right after phase i ends. The new chip starts on the rise of ph3 two LO cycles after the sequencer's edge, with paths 3 and 4 first and paths 1 and 2 in the next cycle. The sequencer's clock to code must therefore fit three quarters of an LO cycle less rb's setup (1.67 ns at 450 MHz).
 
 Every bridge flop is forced to 1 while run is low, which is the sequencer's reset value of code.
 
@@ -139,4 +139,4 @@ The model's insertion loss is 0.6 to 1.0 dB below the transistors' at the corner
 
 ## Open items
 
-signoff/pending lists what is not met or not built. At this revision it holds the model's noise figure, capacitor mismatch, injected charge, long records and fLO sweep, the setup slack of the routed sequencer at the flow's slow corner, and the parts of this datasheet that are not written yet. The long records, the fLO sweep, the en-to-ckp wake window and the plot of rejection against fLO that it still lists are now given above.
+signoff/pending lists what is not met or not built. At this revision it holds the charge that a plate switch injects at each swap, which the model does not carry yet (design review R23), and the parts of this datasheet that wait for a whole CI run of this circuit.

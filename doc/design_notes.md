@@ -253,6 +253,36 @@ The tt row is from `make model`. The ss_hot row is from model/run.py's corner_fi
 
 The noise figure is a model estimate, since ngspice has no periodic noise analysis. An AC noise run at fLO gives the open-circuit noise of one conducting path (rf switch and plate switch in series, gates at VDD) and the noise current of rfbias. The matched code's insertion loss from the model gives the shunt impedance Zf at fLO, and F = 1 + Rs (4kT0 (Zf - Rsw) + e_sw²) / (4kT0 Zf²) + Rs i_b² / (4kT0), with Zf - Rsw taken at T0 because it stands for the source's and the load's noise folded from the LO harmonics (Direct-Sequence Spread-Spectrum Techniques at the Antenna with CMOS SOI, Chapter 2.5.4). The estimate lies slightly below the insertion loss, as it does for any lossy shunt when the load's own noise is not counted. The conducting path gives 0.74 (tt) to 0.82 (ss_hot) of its resistance's thermal noise, and rfbias reads as 34 kΩ of thermal noise. The run fails if either source gives no noise, because some of the kit's resistor models are noiseless. The 6 dB measured in that chapter with Walsh-16, 1.6 to 2.7 dB above its insertion loss, also carries baluns and lines, which this estimate does not.
 
-## The sequencer's code path misses the flow's slow corner
+## The sequencer's code path missed the flow's slow corner
 
-The stock flow (flow/run.sh, `make flow`) routes the sequencer with no routing, DRC or antenna violation and +0.227 ns of hold slack, but the setup slack to the code pin is -0.325 ns at ss_n40C_1v60 with the 5% derate. The code flop (dfstp_1, whose Q rises slowly, as in the bridge's kit flops above) takes 1.26 ns after a 0.43 ns clock tree, and rb's sample on ph2 leaves 1.37 ns at 450 MHz (three quarters of the cycle, less 50 ps of skew, rb's 0.15 ns setup and 0.1 ns of wire). Every internal path meets, the worst with +0.158 ns. The whole-circuit benches simulate the synthesized netlist without the flow's clock tree, input buffers and four upsized gates, and meet every corner at 1.7 V with it, while the flow's slow Liberty is at 1.6 V. The row stays pending. The ways out are a reset flop for code (dfrtp_1 takes 0.77 ns), which needs the reset value of code to be 1 by other means, or a bridge that samples code later than three quarters of a cycle.
+The stock flow (flow/run.sh, `make flow`) routes the sequencer with no routing, DRC or antenna violation and +0.227 ns of hold slack, but the setup slack to the code pin is -0.325 ns at ss_n40C_1v60 with the 5% derate. The code flop (dfstp_1, whose Q rises slowly, as in the bridge's kit flops above) takes 1.26 ns after a 0.43 ns clock tree, and rb's sample on ph2 leaves 1.37 ns at 450 MHz (three quarters of the cycle, less 50 ps of skew, rb's 0.15 ns setup and 0.1 ns of wire). Every internal path meets, the worst with +0.158 ns. The whole-circuit benches simulate the synthesized netlist without the flow's clock tree, input buffers and four upsized gates, and meet every corner at 1.7 V with it, while the flow's slow Liberty is at 1.6 V. The ways out were a reset flop for code (dfrtp_1 takes 0.77 ns), which needs the reset value of code to be 1 by other means, or a bridge that samples code later than three quarters of a cycle.
+
+The code flop now holds code inverted, so that it is a reset flop (dfrtp_1, reset to 0), and one inv_1 drives the pin. Yosys maps the rest of the sequencer to mux2i_1 and nand3b_1 in place of o311ai_0. `make flow` on this netlist gives +0.073 ns of setup slack at ss_n40C_1v60 (+0.118 ns at ss_100C_1v60), +0.209 ns of hold slack at ff_n40C_1v95 and no violation, and the logic bench still reads 0 failures and 0 unknowns (hand runs of benches/flow.py and benches/logic.py in a copy of the tree).
+
+## CI passed its two hours
+
+The fresh-clone CI run of f809231 was stopped at CI's 7,200 s in olesift.toml's rf runs, after bridge.toml had passed in 21 minutes. The rf run at tt was the slowest. On the extraction its operating point does not converge at tt (dynamic gmin, true gmin and source stepping all fail), and ngspice then falls back to its transient operating point, which had not ended after 17 minutes in a hand run of the same deck. The other corners converge by dynamic gmin stepping in about 15 s. A 40 ns slice of the rf deck at ss_hot also showed where the rest goes: 2,101 time points and 8,299 iterations for 5,325 equations, with 76% of the time in device evaluation.
+
+Device bypass (`.options bypass=1`) mends both. The operating point at tt then converges by dynamic gmin stepping in 3.5 s, and the 40 ns slice at ss_hot takes 49.8 s of transient time for the same time points and iterations, against 69.7 s. A 50 ps step limit on top saved only another 10% (45.0 s), so the limit stays at 25 ps. rf, orthogonal and testmode take the option. powerdown and bridge_rf do not, because their runs were not compared.
+
+The figures were compared with and without it in hand runs of `signoff sim signoff/olesift.toml BENCH --corner C` in copies of f809231, the runs without it at tt given 1,000 Newton iterations for their operating point (itl1) so that they converge without the fallback.
+
+| bench and corner | figure | without bypass | with bypass |
+|---|---|---|---|
+| rf, tt | CW rejection (dB) | 12.744 | 12.747 |
+| rf, tt | insertion loss (dB) | 2.2986 | 2.3025 |
+| rf, tt | wake (ns) | 96.49 | 96.49 |
+| rf, tt | model agreement (dB) | 0.790 | 0.787 |
+| rf, ss_hot | CW rejection (dB) | 10.917 | 10.919 |
+| rf, ss_hot | insertion loss (dB) | 2.0586 | 2.0577 |
+| rf, ss_hot | wake (ns) | 114.93 | 114.93 |
+| orthogonal, tt | rejection (dB) | 12.691 | 12.693 |
+| orthogonal, tt | power (mW) | 7.4098 | 7.4087 |
+| orthogonal, ss_hot | rejection (dB) | 10.971 | 10.972 |
+| testmode, ss_hot, no mismatch | read_error_mv | 2.918 | 2.959 |
+
+testmode at tt could not be compared. Without bypass its operating point fell back to the transient search even with 1,000 iterations and had not ended after 29 core-minutes, when the run was stopped. With bypass the same sample read 3.04 mV. The fallback at tt is also the likely cause of the slow testmode samples noted above for the first extraction.
+
+The sequencer's reset flop for code (above) was checked in the same way at ff_hot, where the earlier code of the new flop and inverter cuts into the hold margin of ra. The rf bench with bypass reads 12.681 dB of CW rejection, 2.407 dB of loss and 87.27 ns of wake there, against 12.68, 2.40 and 87.3 in the CI run of f31eed8 with the set flop.
+
+These runs shared the machine with up to 20 others, so their CPU times say little. The rf runs took 40.2 (without) and 34.3 (with) core-minutes at ss_hot and orthogonal 35.3 and 30.0 at ss_hot, each including about 3 minutes of kit-cell extraction and the model's block runs.
