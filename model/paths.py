@@ -136,23 +136,36 @@ def simulate(paths, row, drive, duration):
     cap = np.array(paths.cap_f, dtype=float)
     g_source = 1.0 / paths.thevenin_ohm
 
-    v_cap = np.zeros(PATHS)
+    # plain floats per step, since numpy's call overhead on four paths dominates the loop
+    v_cap = [0.0] * PATHS
     v_rf = np.empty_like(time)
+    conductance = conductance.tolist()
+    sign = sign.tolist()
+    v_th = np.asarray(v_th, dtype=float)
+    thevenin = v_th.tolist()
+    a = [c / dt for c in cap.tolist()]
     for k in range(len(time)):
+        g_row = conductance[k]
+        s = sign[k]
         # a path below a microsiemens is taken as off
-        active = np.nonzero(conductance[k] > 1e-6)[0]
-        if active.size == 0:
-            v_rf[k] = v_th[k]
+        active = [path for path in range(PATHS) if g_row[path] > 1e-6]
+        if not active:
+            v_rf[k] = thevenin[k]
             continue
         # capacitor voltages as rf sees them, with the polarity that the code gives
-        u = sign[k] * v_cap[active]
-        g = conductance[k, active]
-        a = cap[active] / dt
         # implicit step: (a + g) u' - g v = a u and (g_source + sum g) v - sum g u' = g_source v_th
-        weight = g / (a + g)
-        v = (g_source * v_th[k] + np.sum(g * a * u / (a + g))) / (g_source + np.sum(g) - np.sum(g * weight))
-        u_next = (a * u + g * v) / (a + g)
-        v_cap[active] = sign[k] * u_next
+        numerator = g_source * thevenin[k]
+        denominator = g_source
+        for path in active:
+            g = g_row[path]
+            u = s * v_cap[path]
+            numerator += g * a[path] * u / (a[path] + g)
+            denominator += g - g * g / (a[path] + g)
+        v = numerator / denominator
+        for path in active:
+            g = g_row[path]
+            u = s * v_cap[path]
+            v_cap[path] = s * (a[path] * u + g * v) / (a[path] + g)
         v_rf[k] = v
     return time, v_rf, v_th
 
