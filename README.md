@@ -68,6 +68,11 @@ Run the model's long records at tt (random data on code A, every pair of codes a
     make records-plot
     make wake-window
 
+Draw the per-chip amplitude at rf through the two wakes and the CW run of the last `make rf`, or every test-mode reading of the last `make check` against its level (both need matplotlib):
+
+    make rf-plot
+    make testmode-plot
+
 Run the project's tests and then every sign-off configuration in signoff/, as CI does:
 
     make check
