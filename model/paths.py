@@ -88,7 +88,9 @@ def conducting(paths, time):
         else:
             start = (path * 0.25 * period + paths.skew_s[path] + paths.gap_s / 2) % period
             width = 0.25 * period - paths.gap_s
-        on[:, path] = ((time - start) % period) < width
+        # phase in cycles, rounded so that a sample on a phase edge falls the same way in every cycle
+        cycles = np.round((time - start) / period, 9) % 1.0
+        on[:, path] = cycles < round(width / period, 9)
     return on
 
 

@@ -21,25 +21,26 @@ Each of the four paths holds one floating 400 pF capacitor between plates a and 
 
 ## Results
 
-Every whole-circuit row below simulates the drawn bridge's extraction (capacitance, fingers merged) with its drawn wiring resistance on the kit's metal and via models, the other blocks as hand-written transistor netlists with junction areas and estimated wire loads, and the sequencer synthesized onto the kit's cells and simulated from their layout with its capacitance. The worst value over the corner's runs is shown. The rf, orthogonal and bridge_rf figures come from the fresh-clone CI runs of f31eed8 and f5b686f, whose circuits this commit keeps. The model's agreement comes from the rf runs of the CI run of f5b686f, the logic and flow rows from `signoff sim signoff/olesift.toml logic` and `flow` on this tree.
+Every whole-circuit row below simulates the drawn bridge's extraction (capacitance, fingers merged) with its drawn wiring resistance on the kit's metal and via models, the other blocks as hand-written transistor netlists with junction areas and estimated wire loads, and the sequencer synthesized onto the kit's cells and simulated from their layout with its capacitance. The worst value over the corner's runs is shown. Every figure comes from the fresh-clone CI run of 85674ac (`bash .ci/run`, which ended SIGNOFF PASS on both configurations), and the model figures are printed by the rf bench in the same run.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | bench, source and run |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | bench and source |
 |---|---|---|---|---|---|---|
-| cw_rejection | >= 10 dB | see below | 12.44 | 10.92 | 12.68 | rf, extracted bridge, CI run of f31eed8 |
-| insertion_loss | <= 4.5 dB | see below | 2.02 | 2.06 | 2.40 | rf, extracted bridge, CI run of f31eed8 |
-| orthogonal_rejection | >= 10 dB | 12.69 | 12.53 | 10.97 | 12.50 | orthogonal, extracted bridge, CI run of f31eed8 |
-| wake_up | <= 400 ns | see below | 115 | 115 | 87.3 | rf, extracted bridge, CI run of f31eed8 |
-| power | <= 8 mW | 7.41 |  |  |  | orthogonal (code B), extracted bridge, CI run of f31eed8 |
-| powerdown_current | <= 5 uA |  |  |  | 2.23 | powerdown, extracted bridge, hand run of b42cd9d |
-| bridge cw_rejection | >= 10 dB | 12.53 |  | 10.46 | 12.49 | bridge_rf (signoff/bridge.toml), extracted bridge, CI run of f5b686f |
-| model_agreement | <= 1.5 dB | see below | 0.82 | 0.14 | 0.86 | rf, the model (11.62, 11.06 and 13.54 dB) against the extracted bridge, CI run of f5b686f |
+| cw_rejection | >= 10 dB | 12.74 | 12.45 | 10.92 | 12.68 | rf, extracted bridge |
+| insertion_loss | <= 4.5 dB | 2.30 | 2.01 | 2.06 | 2.41 | rf, extracted bridge |
+| orthogonal_rejection | >= 10 dB | 12.69 | 12.53 | 10.97 | 12.50 | orthogonal, extracted bridge |
+| wake_up | <= 400 ns | 96.5 | 114.9 | 114.9 | 87.3 | rf, extracted bridge |
+| power | <= 8 mW | 7.41 |  |  |  | orthogonal (code B), extracted bridge |
+| powerdown_current | <= 5 uA |  |  |  | 2.23 | powerdown, extracted bridge |
+| test_reading, 6 samples | <= 15 mV | 4.20 | 3.88 | 4.08 | 4.99 | testmode, extracted bridge, mismatch |
+| buffer_stability | >= 50 deg | 69.5 | 73.0 | 73.8 | 65.1 | stability, testbuf |
+| bridge cw_rejection | >= 10 dB | 12.53 |  | 10.46 | 12.49 | bridge_rf (signoff/bridge.toml), extracted bridge |
+| model_agreement | <= 1.5 dB | 0.79 | 0.83 | 0.14 | 0.86 | rf, the model (13.53, 11.62, 11.06 and 13.54 dB) against the extracted bridge |
 | logic_bench, logic_reset | 0 | 0, 0 |  |  |  | logic, RTL in Icarus |
-| flow_setup_slack | >= 0 ns | -0.325 |  |  |  | flow, routed sequencer at ss_n40C_1v60, pending |
-| flow_hold_slack, flow_violations | >= 0 ns, 0 | 0.227, 0 |  |  |  | flow, routed sequencer |
+| flow_setup_slack | >= 0 ns | 0.074 |  |  |  | flow, routed sequencer at ss_n40C_1v60 |
+| flow_hold_slack, flow_violations | >= 0 ns, 0 | 0.209, 0 |  |  |  | flow, routed sequencer |
+| noise_figure (stretch) | <= 6 dB | 1.29 | 0.99 | 1.11 | 1.42 | rf, model estimate |
 
-The typical corner's rf run, the test-mode row with its 24 samples and the buffer's stability on this circuit are in the CI run of f5b686f, which had not finished when this commit was made, so they are not shown here. A hand testmode run at ss_hot without mismatch read 2.92 mV at worst on the extraction, and in the CI run of f5b686f the rf run at ss_hot printed the model's agreement as 0.14 dB, as in the hand run. In the CI run of 511037e, before the bridge was drawn into the whole circuit, testmode read 5.54 mV at worst over its 24 samples against 15 mV, and testbuf's phase margin was 65.1 degrees at worst against 50. Power at tt rose from 6.21 mW on the schematic bridge to 7.41 mW on the extraction, mostly from the drawn wiring on the switch gates and phase lines, and power-down current at ff_hot from 0.64 to 2.23 uA, from the six flops of standard-threshold devices on the always-on supply.
-
-The rows that stay open, with their reasons, are in signoff/pending: the flow's setup slack at its slow corner, and the parts of the model and the datasheet not built yet. The stretch CW rejection of 15 dB is not reached at any corner, and the stretch noise figure is estimated by the model only, at 1.29 dB at tt from `make model`.
+The stretch CW rejection of 15 dB is not reached at any corner. The noise figure is a model estimate from AC noise runs of a conducting path and of rfbias, since ngspice has no periodic noise analysis. The only open item in signoff/pending is the charge that a plate switch injects at each swap, which the model does not carry yet (design review R23).
 
 ## Use
 
@@ -111,18 +112,21 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## CPU time
 
-Simulated time and CPU of each bench at tt on the extracted bridge, from the fresh-clone CI runs of f31eed8 and f5b686f (`bash .ci/run`, `signoff run` on 8 workers, with other runs loading the machine), and of the command benches by hand.
+Simulated time and wall time of each bench in the fresh-clone CI run of 85674ac on an 8-core machine, where `signoff run` keeps 8 runs going at once, so that each run's wall time is close to its CPU time. The rf and orthogonal benches and testmode include about 3 minutes of kit-cell extraction that signoff makes once for each configuration.
 
-| run | simulated time | CPU at tt |
+| run | simulated time | wall at tt (range over corners) |
 |---|---|---|
-| rf, with the model's block runs | 850 ns matched with two wakes, then 300 ns CW; the model about 60 s | over 3,000 s (over 63 minutes wall) |
-| orthogonal | 400 ns code B, then 300 ns each of C and A | about 2,900 s (about 50 minutes wall) |
-| testmode, one sample (the row runs 6 at each of 4 corners) | 2.925 µs at a 20 MHz clock | 331 s (hand run at ss_hot without mismatch) |
-| powerdown | 430 ns and a DC point | not timed on the extraction (about 450 s on the schematic bridge) |
-| stability | AC and DC points | 2 s |
-| logic | 10.4 µs of RTL in Icarus | 2 s |
-| flow | the stock flow and four timing views | 170 to 200 s on 2 cores |
-| bridge_rf (signoff/bridge.toml, three corners) | 500 ns matched, then 300 ns CW | 693 s wall for the three |
-| `make model` at tt | block runs and the state model | about 140 s |
+| rf, with the model's block runs (about 45 s) | 850 ns matched with two wakes, then 300 ns CW | 1,975 s (1,799 to 2,077) |
+| orthogonal | 400 ns code B, then 300 ns each of C and A | 1,652 s (1,513 to 1,775) |
+| testmode, one sample (6 at each of 4 corners) | 2.925 µs at a 20 MHz clock | 170 to 197 s |
+| powerdown, ff_hot only | 430 ns and a DC point | 494 s |
+| stability | AC and DC points | 1 to 2 s |
+| logic | 10.4 µs of RTL in Icarus | 1 s |
+| flow | the stock flow and four timing views | 149 s on 2 cores |
+| bridge_rf (signoff/bridge.toml) | 500 ns matched, then 300 ns CW | 491 s (468 to 500) |
+| `make model` at tt, by hand | the block runs, which read the kit through its .lib section, and the state model | 105 s |
+| signoff/bridge.toml, whole | DRC, LVS, extraction, bridge_rf at three corners and its fault | 10.3 minutes |
+| signoff/olesift.toml, whole | every row above and three faults | 47.0 minutes |
+| whole CI run | | 58.5 minutes, 21,490 core-seconds |
 
-The extraction made the whole-circuit runs about 1.5 times slower than on the schematic bridge (rf at tt 2,161 s before). The fresh-clone CI run of f31eed8 was stopped after 86 minutes, with bridge.toml passed and olesift.toml in its testmode samples, and the run of f5b686f had passed bridge.toml in 21 minutes and was in its rf and orthogonal runs when this commit was made. The whole CI run therefore takes about 100 minutes on this machine, well over the 30-minute aim and close to CI's 120 minutes; it misses the 12,500 core-second aim by about a factor of three. rf and orthogonal set `minutes` to 150 and 120, about twice their runs here. Cutting the run back means either a lighter extraction for the whole circuit (for example the couplings lumped to ground) or shorter RF runs, each of which must first be shown to move no figure by more than 0.05 dB.
+The whole run misses the architecture's aim of 12,500 core-seconds and 30 minutes by a factor of 1.7 and 2. The whole-circuit runs cost about 1.7 core-seconds per simulated nanosecond with 8 runs sharing the machine, against the 0.85 that the aim assumed, because the extracted bridge, the synthesized sequencer and clockgen together hold about 970 transistors that switch at every LO edge. Device bypass brought the run from more than 120 minutes (the operating point at tt fell back to ngspice's transient search) to this figure, and no figure moved by more than 0.01 dB (doc/design_notes.md). rf and orthogonal keep `minutes` at 150 and 120, more than twice their runs here, and the other benches stay under signoff's 30 minutes by a factor of three or more.

@@ -42,20 +42,31 @@ Row k at chip n is (-1)^popcount(k AND n), and the code pin is 1 for a +1 chip, 
 
 ## Performance
 
-Rows at 433.92 MHz from 50 Ω with the receiver input model, on the extracted bridge (drawn wiring resistance on the kit's metal and via models) with every other block as transistors. Each figure is the worst of its corner's runs. Runs: rf and orthogonal from the fresh-clone CI run of f31eed8, bridge_rf and the model at ss_cold, ss_hot and ff_hot from the CI run of f5b686f, the model at tt from `make model`, and power-down from a hand run of b42cd9d.
+Rows at 433.92 MHz from 50 Ω with the receiver input model, on the extracted bridge (drawn wiring resistance on the kit's metal and via models) with every other block as transistors. Each figure is the worst of its corner's runs, all from the fresh-clone CI run of 85674ac. The model rows come from the model that the rf bench runs at each corner from its own block runs.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| CW rejection against code A (dB) | >= 10 | | 12.44 | 10.92 | 12.68 |
-| insertion loss of code A (dB) | <= 4.5 | | 2.02 | 2.06 | 2.40 |
+| CW rejection against code A (dB) | >= 10 | 12.74 | 12.45 | 10.92 | 12.68 |
+| insertion loss of code A (dB) | <= 4.5 | 2.30 | 2.01 | 2.06 | 2.41 |
 | rejection of code C through filter B (dB) | >= 10 | 12.69 | 12.53 | 10.97 | 12.50 |
-| enable to within 1 dB of the settled matched amplitude (ns) | <= 400 | | 115 | 115 | 87.3 |
+| enable to within 1 dB of the settled matched amplitude (ns) | <= 400 | 96.5 | 114.9 | 114.9 | 87.3 |
 | power with code B (mW) | <= 8 | 7.41 | | | |
 | power-down current (µA) | <= 5 | | | | 2.23 |
+| test-mode reading against its level, 6 mismatch samples (mV) | <= 15 | 4.20 | 3.88 | 4.08 | 4.99 |
+| testbuf phase margin into the tester pin (degrees) | >= 50 | 69.5 | 73.0 | 73.8 | 65.1 |
 | CW rejection of the bridge alone, ideal phases (dB) | >= 10 | 12.53 | | 10.46 | 12.49 |
 | model CW rejection (dB) | | 13.53 | 11.62 | 11.06 | 13.54 |
+| model against transistors on CW rejection (dB) | <= 1.5 | 0.79 | 0.83 | 0.14 | 0.86 |
+| model CW rejection with the low MIM value (dB) | | 13.28 | 11.36 | 10.85 | 13.54 |
+| model noise figure, estimate (dB) | <= 6 (stretch) | 1.29 | 0.99 | 1.11 | 1.42 |
 
-The typical corner's rf figures were not yet read when this revision was written. The model agrees with the transistors on CW rejection within 0.86 dB at the three other corners (limit 1.5 dB). The model's insertion loss is 0.6 to 1.0 dB below the transistors', since it carries neither the plates' parasitic capacitance nor the charge that a plate switch injects. At tt with six fixed-seed mismatch samples, bridge_rf reads 12.45 to 12.67 dB.
+The model's insertion loss is 0.6 to 1.0 dB below the transistors', since it carries neither the plates' parasitic capacitance nor the charge that a plate switch injects. The slow corners carry the kit's high MIM value, and with the low value at ss_hot the model's CW rejection falls by 0.21 dB to 10.85 dB (design review R12). Capacitor mismatch costs nothing measurable: the kit's matching figure gives 10.5 ppm for a path's 220 units, and the worst of three patterns at 3 sigma moves the rejection by less than 0.0001 dB. The noise figure is a model estimate, because ngspice has no periodic noise analysis. It folds the AC noise of a conducting path and of rfbias at fLO into the shunt impedance that the model's own insertion loss implies, and it does not carry the receiver's own noise. At tt with six fixed-seed mismatch samples, bridge_rf reads 12.45 to 12.67 dB (`make bridge-mismatch`).
+
+The whole IP draws 7.41 mW at tt with code B, the code that swaps the plates most often. Charging the four rf switch gates once per LO cycle takes P = N Cg VDD² fLO = 2.40 mW at tt, from the gate capacitance of the model's block run. clockgen took 0.77 mW and the sequencer about 0.10 mW in their own block runs on the schematic bridge, which leaves about 4.1 mW for the plate switch drivers, the bridge's flops and the drawn gate and phase wiring.
+
+![per-chip amplitude at rf through two wakes and the CW run, tt](rf_envelopes.png)
+
+The plot shows the rf bench at tt in the same CI run (`make rf-plot`). The filter is awake from 14 to 114 ns and from 214 ns on. While it sleeps the matched signal passes at nearly the thru's level, and after the second wake it settles within 1 dB in 96.5 ns. CW falls to about a quarter of the thru's amplitude within a chip of the first wake.
 
 ## Code timing
 
@@ -103,6 +114,10 @@ Tester procedure:
 
 The testmode bench runs this procedure and then steps rf through 191, 197, 209 and 203 mV with the phases, so that each plate settles at its own level and a path_sel that reads another path's plate is caught. The bench's worst reading against its level is the test_reading row.
 
+![every test-mode reading against its level, 24 runs](testmode_readings.png)
+
+The plot gives every reading of the 24 testmode runs in the same CI run against its level (`make testmode-plot`). The worst is 4.99 mV, at ff_hot.
+
 ## Layout
 
 The bridge is drawn by layout/bridge.py (`make layout`, plotted by `make layout-plot`). One path cell (its rf and plate switches, their drivers and keepers, and its code flop) is placed four times and mirrored about the rf trunk, so that every path sees the same wiring from rf, from its phase and to its plates. The four phase lines in the centre band are equal in length and layer, and the set inverter and both retime flops sit under them. The header and the 40 pF rail capacitor of each path sit beside its drivers. The flops are drawn from the kit's rules, so the bridge contains no kit cell. The drawn bridge has zero DRC errors in the kit's KLayout deck and in Magic, matches its schematic in LVS, and is extracted for capacitance with the fingers merged. Its drawn rf trunk, straps, vias, ground return and plate wiring come to 0.284 Ω and 0.306 Ω at typical, and are simulated as the kit's metal and via resistors.
@@ -139,4 +154,4 @@ The model's insertion loss is 0.6 to 1.0 dB below the transistors' at the corner
 
 ## Open items
 
-signoff/pending lists what is not met or not built. At this revision it holds the charge that a plate switch injects at each swap, which the model does not carry yet (design review R23), and the parts of this datasheet that wait for a whole CI run of this circuit.
+signoff/pending lists what is not met or not built. At this revision it holds only the charge that a plate switch injects at each swap, which the model does not carry yet (design review R23).

@@ -285,4 +285,9 @@ testmode at tt could not be compared. Without bypass its operating point fell ba
 
 The sequencer's reset flop for code (above) was checked in the same way at ff_hot, where the earlier code of the new flop and inverter cuts into the hold margin of ra. The rf bench with bypass reads 12.681 dB of CW rejection, 2.407 dB of loss and 87.27 ns of wake there, against 12.68, 2.40 and 87.3 in the CI run of f31eed8 with the set flop.
 
-These runs shared the machine with up to 20 others, so their CPU times say little. The rf runs took 40.2 (without) and 34.3 (with) core-minutes at ss_hot and orthogonal 35.3 and 30.0 at ss_hot, each including about 3 minutes of kit-cell extraction and the model's block runs.
+These runs shared the machine with up to 20 others, so their CPU times say little. The rf runs took 40.2 (without) and 34.3 (with) core-minutes at ss_hot and orthogonal 35.3 and 30.0 at ss_hot, each including about 3 minutes of kit-cell extraction and the model's block runs. The fresh-clone CI run of 85674ac with bypass took 58.5 minutes and 21,490 core-seconds on 8 cores and ended SIGNOFF PASS on both configurations. rf took 1,799 to 2,077 s a corner and orthogonal 1,513 to 1,775 s, each with a whole core, so the whole-circuit benches cost about 1.7 core-seconds per simulated nanosecond. That is still twice the rate that the architecture's CPU table assumed, and the README gives the miss.
+
+## The model's plain phase windows drifted on long records
+
+Without block tables, model/paths.py took each path's phase from the time modulo the LO period, and floating-point rounding put a sample that lies on a phase edge into one path in some cycles and into the next in others. The matched loss of the ideal filter moved from 1.629 dB over 6 code periods to 1.716 dB over 16. The phase is now rounded to 1e-9 of a cycle before it is compared, which gives 1.612 and 1.617 dB. The rf bench, `make model` and `make records` use the block runs' conductance tables and were not affected.
+
