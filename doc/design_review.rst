@@ -71,7 +71,7 @@ The architecture was reviewed before design work by reviewers who had only the s
      - The slow corners carry the high MIM value, which hides about 0.2 dB of rejection.
      - minor
      - The model records rejection at ss_hot with the low MIM value.
-     - model_cw_rejection_low_mim_db from the rf bench at every corner and from make model (10.85 dB at ss_hot).
+     - model_cw_rejection_low_mim_db from the rf bench at every corner and from make model (10.85 dB at ss_hot in the CI run of 85674ac).
    * - R13
      - With one level on rf every plate reads the same, so a swapped or stuck select passes.
      - serious
