@@ -129,4 +129,6 @@ Simulated time and wall time of each bench in the fresh-clone CI run of 85674ac 
 | signoff/olesift.toml, whole | every row above and three faults | 47.0 minutes |
 | whole CI run | | 58.5 minutes, 21,490 core-seconds |
 
+The fresh-clone CI run of 079f0a0, which adds only documents, the model's phase-window rounding and a shorter pip list, gave the same figures in 57.0 minutes and 21,220 core-seconds.
+
 The whole run misses the architecture's aim of 12,500 core-seconds and 30 minutes by a factor of 1.7 and 2. The whole-circuit runs cost about 1.7 core-seconds per simulated nanosecond with 8 runs sharing the machine, against the 0.85 that the aim assumed, because the extracted bridge, the synthesized sequencer and clockgen together hold about 970 transistors that switch at every LO edge. Device bypass brought the run from more than 120 minutes (the operating point at tt fell back to ngspice's transient search) to this figure, and no figure moved by more than 0.01 dB (doc/design_notes.md). rf and orthogonal keep `minutes` at 150 and 120, more than twice their runs here, and the other benches stay under signoff's 30 minutes by a factor of three or more.

@@ -261,7 +261,7 @@ The code flop now holds code inverted, so that it is a reset flop (dfrtp_1, rese
 
 ## CI passed its two hours
 
-The fresh-clone CI run of f809231 was stopped at CI's 7,200 s in olesift.toml's rf runs, after bridge.toml had passed in 21 minutes. The rf run at tt was the slowest. On the extraction its operating point does not converge at tt (dynamic gmin, true gmin and source stepping all fail), and ngspice then falls back to its transient operating point, which had not ended after 17 minutes in a hand run of the same deck. The other corners converge by dynamic gmin stepping in about 15 s. A 40 ns slice of the rf deck at ss_hot also showed where the rest goes: 2,101 time points and 8,299 iterations for 5,325 equations, with 76% of the time in device evaluation.
+The fresh-clone CI run of f809231 was stopped at CI's 7,200 s in olesift.toml's rf runs, after bridge.toml had passed in 21 minutes. The rf run at tt was the slowest. On the extraction its operating point does not converge at tt (dynamic gmin, true gmin and source stepping all fail), and ngspice then falls back to its transient operating point, which had not ended after 17 minutes in a hand run of the same deck. The other corners converge by dynamic gmin stepping (in about 15 s at ss_hot). A 40 ns slice of the rf deck at ss_hot also showed where the rest goes: 2,101 time points and 8,299 iterations for 5,325 equations, with 76% of the time in device evaluation.
 
 Device bypass (`.options bypass=1`) mends both. The operating point at tt then converges by dynamic gmin stepping in 3.5 s, and the 40 ns slice at ss_hot takes 49.8 s of transient time for the same time points and iterations, against 69.7 s. A 50 ps step limit on top saved only another 10% (45.0 s), so the limit stays at 25 ps. rf, orthogonal and testmode take the option. powerdown and bridge_rf do not, because their runs were not compared.
 
