@@ -117,6 +117,8 @@ def model_figures(folder, cw_rejection_db):
         "model_rejection_b_db": found["rejection_b_db"],
         "model_rejection_c_db": found["rejection_c_db"],
         "model_drive_power_mw": found["drive_power_mw"],
+        "model_swap_kick_mv": found["swap_kick_mv"],
+        "model_swap_dip_mv": found["swap_dip_mv"],
         "model_mim_sigma_ppm": found["mim_sigma_ppm"],
         "model_mismatch_cost_db": found["mismatch_cost_db"],
         "model_cw_rejection_low_mim_db": found["cw_rejection_low_mim_db"],

@@ -265,12 +265,66 @@ echo noise_bias_a2 = $&density
     return found
 
 
+# code pin of the bridge run: held at 1, then one swap of every path each way twice, then 1 again for the
+# gate window at the end; rf is held through 25 ohm, but left open while the plates swap, so that a
+# conducting path keeps its voltage and the swaps alone move it
+CODE_TOGGLES_NS = (10.0, 15.0, 20.0, 25.0)
+RF_OPEN_NS = (7.0, 28.0)
+BRIDGE_RUN_NS = 40.0
+
+
+def swap_kicks(time, phase, plate_a, plate_b, plate_gate, vdd):
+    """Step in a path's voltage v_a - v_b at each plate swap, as (up, down) in volts, up where the code turns
+    to 1 (the plate switch on a opens, and rf then meets plate a) and down where it turns to 0, each the mean
+    over its swaps; and the mean over the swaps of the lowest plate voltage between them, where both plates
+    float with the charge that the opening switch releases.
+
+    Each step is the difference between the samples at the rise of the path's own phase before and after
+    the swap, so that both are taken with the rf switch off, the swap falling after the path's phase."""
+    arrays = [np.asarray(x, dtype=float) for x in (time, phase, plate_a, plate_b, plate_gate)]
+    time, phase, plate_a, plate_b, plate_gate = arrays
+    if len({len(x) for x in arrays}) != 1 or len(time) < 2:
+        raise BlockError("the swap waveforms are empty or of unequal length")
+    if not (np.all(np.isfinite(plate_a)) and np.all(np.isfinite(plate_b))):
+        raise BlockError("the plate voltages are not finite")
+    differential = plate_a - plate_b
+    rises = rfmeasure.crossings(time, phase, vdd / 2, rising=True)
+    steps = {"up": [], "down": []}
+    dips = []
+    for direction, rising in (("up", False), ("down", True)):
+        # the plate switch on a opens when the code turns to 1 and closes when it turns to 0
+        for swap in rfmeasure.crossings(time, plate_gate, vdd / 2, rising=rising):
+            before, after = rises[rises < swap], rises[rises > swap]
+            if len(before) == 0 or len(after) == 0:
+                raise BlockError(f"a plate swap at {swap * 1e9:.2f} ns has no phase on one side")
+            if after[0] - before[-1] > 1.5 * np.median(np.diff(rises)):
+                raise BlockError(f"the phase stopped around the plate swap at {swap * 1e9:.2f} ns")
+            samples = np.interp([before[-1], after[0]], time, differential)
+            steps[direction].append(samples[1] - samples[0])
+            between = (time > before[-1]) & (time < after[0])
+            dips.append(min(np.min(plate_a[between]), np.min(plate_b[between])))
+    if not steps["up"] or not steps["down"]:
+        raise BlockError(f"the plates did not swap both ways: {len(steps['up'])} up, {len(steps['down'])} down")
+    return float(np.mean(steps["up"])), float(np.mean(steps["down"])), float(np.mean(dips))
+
+
 def gate_waveforms(folder, header, netlist, f_lo, flat):
-    """One LO cycle of the four paths' rf gate voltages from the rise of ph1, with clockgen driving the
-    bridge and the code held at 1, so that every path conducts through its a switch."""
+    """One run of clockgen driving the bridge and capbank: the plate swaps' steps in each path's voltage,
+    then one LO cycle of the four paths' rf gate voltages from the rise of ph1, with the code back at 1,
+    so that every path conducts through its a switch. Returns (gates, kicks) with kicks (paths x 2) in volts."""
     period = 1 / f_lo
-    names = [f"xbridge.xp{path}{'_' if flat else '.'}ga" for path in range(1, 5)]
-    deck = f"""olesift model: rf gate timing
+    separator = "_" if flat else "."
+    names = [f"xbridge.xp{path}{separator}ga" for path in range(1, 5)]
+    plates = [f"xbridge.xp{path}{separator}gpa" for path in range(1, 5)]
+    code = ["0 {vdd}"]
+    level = 1
+    for toggle in CODE_TOGGLES_NS:
+        code.append(f"{toggle - 0.1:g}n {{{'vdd' if level else '0'}}} {toggle:g}n {{{'0' if level else 'vdd'}}}")
+        level = 1 - level
+    if level != 1:
+        raise BlockError("the code must end at 1 for the gate window")
+    swap_saves = " ".join(f"v(ph{path}) v(a{path}) v(b{path}) v({plates[path - 1]})" for path in range(1, 5))
+    deck = f"""olesift model: rf gate timing and plate swaps
 {header_lines(header, netlist)}
 .param tck={period / 2}
 vsupply vdd 0 {{vdd}}
@@ -279,17 +333,21 @@ vckn ckn_s 0 pulse({{vdd}} 0 1n 50p 50p {{tck/2-50p}} {{tck}})
 rckp ckp_s ckp 50
 rckn ckn_s ckn 50
 ven en 0 pwl(0 0 2n 0 2.05n {{vdd}})
-vcode code 0 {{vdd}}
-rrf rf 0 25
+vcode code 0 pwl({' '.join(code)})
+srf rf 0 hold 0 hold_rf
+.model hold_rf sw vt=0.5 vh=0 ron=25 roff=1e9
+vhold hold 0 pwl(0 1 {RF_OPEN_NS[0]:g}n 1 {RF_OPEN_NS[0] + 0.01:g}n 0 {RF_OPEN_NS[1]:g}n 0 {RF_OPEN_NS[1] + 0.01:g}n 1)
+crf rf 0 1p
 xclock ckp ckn en ph1 ph2 ph3 ph4 lo_clk run vdd 0 clockgen
 xbridge rf a1 a2 a3 a4 b1 b2 b3 b4 ph1 ph2 ph3 ph4 code run vdd 0 bridge
 xcap a1 a2 a3 a4 b1 b2 b3 b4 run vdd 0 capbank
 .options klu
 .control
 set num_threads=1
-save v(ph1) {' '.join(f'v({name})' for name in names)}
-tran 5p 40n 0 25p
+save v(ph1) {' '.join(f'v({name})' for name in names)} {swap_saves}
+tran 5p {BRIDGE_RUN_NS:g}n 0 25p
 wrdata gates.txt v(ph1) {' '.join(f'v({name})' for name in names)}
+wrdata swaps.txt {swap_saves}
 .endc
 .end
 """
@@ -306,7 +364,12 @@ wrdata gates.txt v(ph1) {' '.join(f'v({name})' for name in names)}
     gates = np.array([np.interp(phase, waves[f"g{path + 1}"][0], waves[f"g{path + 1}"][1]) for path in range(4)])
     if np.min(np.max(gates, axis=1)) < vdd / 2:
         raise BlockError("an rf gate did not switch")
-    return gates
+
+    columns = [f"{name}{path}" for path in range(1, 5) for name in ("ph", "a", "b", "gpa")]
+    swaps = rfmeasure.read_waveforms(folder / "swaps.txt", columns)
+    found = np.array([swap_kicks(swaps[f"ph{path}"][0], swaps[f"ph{path}"][1], swaps[f"a{path}"][1],
+                                 swaps[f"b{path}"][1], swaps[f"gpa{path}"][1], vdd) for path in range(1, 5)])
+    return gates, found[:, :2], found[:, 2]
 
 
 def wiring_ohm(folder, header):
@@ -349,7 +412,7 @@ def parameters(folder, header, netlist, f_lo=433.92e6):
     low_mim = path_cap_f(folder, low_mim_header(header, folder), netlist, "capbank_low_mim")
     noise = noise_densities(folder, header, netlist, f_lo)
     wiring = wiring_ohm(folder, header)
-    gates = gate_waveforms(folder, header, netlist, f_lo, flat)
+    gates, kicks, dips = gate_waveforms(folder, header, netlist, f_lo, flat)
     gate_volts, rf_ohm_curve = rf_switch_curve(folder, header)
     mim_w, mim_l, mim_count = mim_units()
     values = {
@@ -366,6 +429,8 @@ def parameters(folder, header, netlist, f_lo=433.92e6):
         "mim_l_um": mim_l,
         "mim_units": mim_count,
         "gate_v": gates.tolist(),
+        "swap_kick_v": kicks.tolist(),
+        "swap_dip_v": dips.tolist(),
         "curve_gate_v": gate_volts.tolist(),
         "curve_ohm": rf_ohm_curve.tolist(),
         "extracted": flat,

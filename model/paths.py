@@ -42,6 +42,9 @@ class Paths:
     # conductance of each path's loop over one LO cycle from ph1's slot (siemens, paths x samples),
     # from the rf gate waveforms; it takes the place of windows, gap and skew
     cycle_conductance: object = None
+    # step in each path's voltage v_a - v_b at a plate swap, as (up, down) volts: up where the code turns
+    # to 1 and rf then meets plate a, down where it turns to 0 (the charge that the plate switches inject)
+    swap_kick_v: object = None
     steps_per_cycle: int = 256
 
     def check(self):
@@ -58,6 +61,10 @@ class Paths:
                 raise ValueError(f"the cycle conductance must hold paths x samples, not {table.shape}")
             if not np.all(np.isfinite(table)) or np.any(table < 0):
                 raise ValueError("the cycle conductance must be finite and not negative")
+        if self.swap_kick_v is not None:
+            kicks = np.asarray(self.swap_kick_v, dtype=float)
+            if kicks.shape != (PATHS, 2) or not np.all(np.isfinite(kicks)):
+                raise ValueError(f"the swap steps must hold paths x (up, down) finite volts, not {kicks.tolist()}")
         if (self.window_start_s is None) != (self.window_width_s is None):
             raise ValueError("a window needs its start and its width")
         if self.window_width_s is not None:
@@ -146,9 +153,15 @@ def simulate(paths, row, drive, duration):
     v_th = np.asarray(v_th, dtype=float)
     thevenin = v_th.tolist()
     a = [c / dt for c in cap.tolist()]
+    kicks = np.zeros((PATHS, 2)) if paths.swap_kick_v is None else np.asarray(paths.swap_kick_v, dtype=float)
+    kick_up, kick_down = kicks[:, 0].tolist(), kicks[:, 1].tolist()
     for k in range(len(time)):
         g_row = conductance[k]
         s = sign[k]
+        # a plate swap, which falls while the path is off, steps its voltage by the charge it injects
+        if k and s != sign[k - 1]:
+            kick = kick_up if s > 0 else kick_down
+            v_cap = [v_cap[path] + kick[path] for path in range(PATHS)]
         # a path below a microsiemens is taken as off
         active = [path for path in range(PATHS) if g_row[path] > 1e-6]
         if not active:

@@ -40,6 +40,7 @@ def model_paths(values, f_lo=F_LO, cap_f=None):
         switch_ohm=[loop] * paths.PATHS,
         cap_f=list(cap_f) if cap_f is not None else [values["path_cap_f"]] * paths.PATHS,
         cycle_conductance=cycle_conductance(values),
+        swap_kick_v=values.get("swap_kick_v"),
         steps_per_cycle=128,
     )
 
@@ -123,6 +124,10 @@ def corner_figures(folder, header, netlist, vdd):
         "path_cap_pf": values["path_cap_f"] * 1e12,
         "path_cap_low_mim_pf": values["path_cap_low_mim_f"] * 1e12,
         "drive_power_mw": drive_power_w(values, vdd) * 1e3,
+        # the plate swaps' step in a path's voltage and the charge across its capacitor that makes it
+        "swap_kick_mv": float(np.mean(np.abs(values["swap_kick_v"]))) * 1e3,
+        "swap_charge_pc": float(np.mean(np.abs(values["swap_kick_v"]))) * values["path_cap_f"] * 1e12,
+        "swap_dip_mv": float(np.mean(values["swap_dip_v"])) * 1e3,
     }
     result.update(figures)
     result.update({

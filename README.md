@@ -40,7 +40,7 @@ Every whole-circuit row below simulates the drawn bridge's extraction (capacitan
 | flow_hold_slack, flow_violations | >= 0 ns, 0 | 0.209, 0 |  |  |  | flow, routed sequencer |
 | noise_figure (stretch) | <= 6 dB | 1.29 | 0.99 | 1.11 | 1.42 | rf, model estimate |
 
-The stretch CW rejection of 15 dB is not reached at any corner. The noise figure is a model estimate from AC noise runs of a conducting path and of rfbias, since ngspice has no periodic noise analysis. The only open item in signoff/pending is the charge that a plate switch injects at each swap, which the model does not carry yet (design review R23).
+The stretch CW rejection of 15 dB is not reached at any corner. The noise figure is a model estimate from AC noise runs of a conducting path and of rfbias, since ngspice has no periodic noise analysis. signoff/pending is empty: the model carries the charge that a plate switch injects at each swap (design review R23).
 
 ## Use
 

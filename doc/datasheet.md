@@ -60,7 +60,7 @@ Rows at 433.92 MHz from 50 Ω with the receiver input model, on the extracted br
 | model CW rejection with the low MIM value (dB) | | 13.28 | 11.36 | 10.85 | 13.54 |
 | model noise figure, estimate (dB) | <= 6 (stretch) | 1.29 | 0.99 | 1.11 | 1.42 |
 
-The model's insertion loss is 0.6 to 1.0 dB below the transistors', since it carries neither the plates' parasitic capacitance nor the charge that a plate switch injects. The slow corners carry the kit's high MIM value, and with the low value at ss_hot the model's CW rejection falls by 0.21 dB to 10.85 dB (design review R12). Capacitor mismatch costs nothing measurable: the kit's matching figure gives 10.5 ppm for a path's 220 units, and the worst of three patterns at 3 sigma moves the rejection by less than 0.0001 dB. The noise figure is a model estimate, because ngspice has no periodic noise analysis. It folds the AC noise of a conducting path and of rfbias at fLO into the shunt impedance that the model's own insertion loss implies, and it does not carry the receiver's own noise. At tt with six fixed-seed mismatch samples, bridge_rf reads 12.45 to 12.67 dB (`make bridge-mismatch`).
+The model's insertion loss is 0.6 to 1.0 dB below the transistors', since it does not carry the plates' parasitic capacitance. It does carry the charge that a plate switch injects at each swap (design review R23): in its bridge run the plates of every path swap twice each way with rf left open, both plates dip to about -118 mV at tt while they float, and the path's voltage v_a - v_b steps by -0.78 mV where the code turns to 1 and +0.77 mV where it turns to 0, so that the plate facing rf always ends about 0.78 mV lower (0.31 pC across the 400 pF path). The steps range from 0.69 mV at ss_cold to 0.85 mV at ff_hot, and in hand runs of the model at the four corners they move its CW rejection by less than 0.001 dB. The slow corners carry the kit's high MIM value, and with the low value at ss_hot the model's CW rejection falls by 0.21 dB to 10.85 dB (design review R12). Capacitor mismatch costs nothing measurable: the kit's matching figure gives 10.5 ppm for a path's 220 units, and the worst of three patterns at 3 sigma moves the rejection by less than 0.0001 dB. The noise figure is a model estimate, because ngspice has no periodic noise analysis. It folds the AC noise of a conducting path and of rfbias at fLO into the shunt impedance that the model's own insertion loss implies, and it does not carry the receiver's own noise. At tt with six fixed-seed mismatch samples, bridge_rf reads 12.45 to 12.67 dB (`make bridge-mismatch`).
 
 The whole IP draws 7.41 mW at tt with code B, the code that swaps the plates most often. Charging the four rf switch gates once per LO cycle takes P = N Cg VDD² fLO = 2.40 mW at tt, from the gate capacitance of the model's block run. clockgen took 0.77 mW and the sequencer about 0.10 mW in their own block runs on the schematic bridge, which leaves about 4.1 mW for the plate switch drivers, the bridge's flops and the drawn gate and phase wiring.
 
@@ -154,4 +154,4 @@ The model's insertion loss is 0.6 to 1.0 dB below the transistors' at the corner
 
 ## Open items
 
-signoff/pending lists what is not met or not built. At this revision it holds only the charge that a plate switch injects at each swap, which the model does not carry yet (design review R23).
+signoff/pending lists what is not met or not built. At this revision it is empty.
