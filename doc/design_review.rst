@@ -126,7 +126,7 @@ The architecture was reviewed before design work by reviewers who had only the s
      - Each plate swap kicks both plates of a path by about 80 mV, and the unequal parasitics of the two plates turn part of it into a differential error.
      - minor
      - The model carries the injected charge per swap and its split between the plates.
-     - the model's agreement at every corner (rf bench). The model's bridge run swaps every path's plates twice each way and measures the step in the path's voltage (0.69 to 0.85 mV, about 0.31 pC across the capacitor) and the plates' dip (about -118 mV at tt), and the model steps each path's voltage by it at every sign change. In hand runs of the model at the four corners the steps moved its CW rejection by less than 0.001 dB. Its insertion loss still reads about 0.6 to 1.0 dB below the transistors', since it does not carry the plates' parasitic capacitance.
+     - the model's agreement at every corner (rf bench). The model's bridge run swaps every path's plates twice each way and measures the step in the path's voltage (0.68 to 0.85 mV, about 0.31 pC across the capacitor) and the plates' dip (-107 to -118 mV), and the model steps each path's voltage by it at every sign change. In hand runs of the model at the four corners the steps moved its CW rejection by less than 0.001 dB. Its insertion loss still reads about 0.6 to 1.0 dB below the transistors', since it does not carry the plates' parasitic capacitance.
    * - R24
      - The retime flop on ph3 left a quarter LO cycle to path 3's sample on ph4. The schematic's minimum flop needed 640 ps at ss_hot, and the kit's set flops rise 0.9 to 1.7 ns after their clock at ss_cold, so path 3 took the code a cycle late at the slow corners.
      - serious

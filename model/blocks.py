@@ -265,12 +265,13 @@ echo noise_bias_a2 = $&density
     return found
 
 
-# code pin of the bridge run: held at 1, then one swap of every path each way twice, then 1 again for the
-# gate window at the end; rf is held through 25 ohm, but left open while the plates swap, so that a
+# bridge run in LO cycles after en: the code toggles twice each way and is back at 1 well before the gate
+# window of the last three cycles; rf is held through 25 ohm but left open while the plates swap, so that a
 # conducting path keeps its voltage and the swaps alone move it
-CODE_TOGGLES_NS = (10.0, 15.0, 20.0, 25.0)
-RF_OPEN_NS = (7.0, 28.0)
-BRIDGE_RUN_NS = 40.0
+EN_NS = 2.0
+CODE_TOGGLE_CYCLES = (4, 6, 8, 10)
+RF_OPEN_CYCLES = (2, 13)
+BRIDGE_RUN_CYCLES = 17
 
 
 def swap_kicks(time, phase, plate_a, plate_b, plate_gate, vdd):
@@ -311,18 +312,24 @@ def swap_kicks(time, phase, plate_a, plate_b, plate_gate, vdd):
 def gate_waveforms(folder, header, netlist, f_lo, flat):
     """One run of clockgen driving the bridge and capbank: the plate swaps' steps in each path's voltage,
     then one LO cycle of the four paths' rf gate voltages from the rise of ph1, with the code back at 1,
-    so that every path conducts through its a switch. Returns (gates, kicks) with kicks (paths x 2) in volts."""
+    so that every path conducts through its a switch. Returns (gates, kicks, dips), the kicks (paths x 2) and
+    each path's plate dip in volts."""
     period = 1 / f_lo
     separator = "_" if flat else "."
     names = [f"xbridge.xp{path}{separator}ga" for path in range(1, 5)]
     plates = [f"xbridge.xp{path}{separator}gpa" for path in range(1, 5)]
+
+    def at(cycles):
+        return EN_NS * 1e-9 + cycles * period
+
     code = ["0 {vdd}"]
     level = 1
-    for toggle in CODE_TOGGLES_NS:
-        code.append(f"{toggle - 0.1:g}n {{{'vdd' if level else '0'}}} {toggle:g}n {{{'0' if level else 'vdd'}}}")
+    for toggle in CODE_TOGGLE_CYCLES:
+        code.append(f"{at(toggle) - 100e-12:.5g} {{{'vdd' if level else '0'}}} {at(toggle):.5g} {{{'0' if level else 'vdd'}}}")
         level = 1 - level
     if level != 1:
         raise BlockError("the code must end at 1 for the gate window")
+    opened, closed = (at(cycles) for cycles in RF_OPEN_CYCLES)
     swap_saves = " ".join(f"v(ph{path}) v(a{path}) v(b{path}) v({plates[path - 1]})" for path in range(1, 5))
     deck = f"""olesift model: rf gate timing and plate swaps
 {header_lines(header, netlist)}
@@ -332,11 +339,11 @@ vckp ckp_s 0 pulse(0 {{vdd}} 1n 50p 50p {{tck/2-50p}} {{tck}})
 vckn ckn_s 0 pulse({{vdd}} 0 1n 50p 50p {{tck/2-50p}} {{tck}})
 rckp ckp_s ckp 50
 rckn ckn_s ckn 50
-ven en 0 pwl(0 0 2n 0 2.05n {{vdd}})
+ven en 0 pwl(0 0 {EN_NS:g}n 0 {EN_NS + 0.05:g}n {{vdd}})
 vcode code 0 pwl({' '.join(code)})
 srf rf 0 hold 0 hold_rf
 .model hold_rf sw vt=0.5 vh=0 ron=25 roff=1e9
-vhold hold 0 pwl(0 1 {RF_OPEN_NS[0]:g}n 1 {RF_OPEN_NS[0] + 0.01:g}n 0 {RF_OPEN_NS[1]:g}n 0 {RF_OPEN_NS[1] + 0.01:g}n 1)
+vhold hold 0 pwl(0 1 {opened:.5g} 1 {opened + 10e-12:.5g} 0 {closed:.5g} 0 {closed + 10e-12:.5g} 1)
 crf rf 0 1p
 xclock ckp ckn en ph1 ph2 ph3 ph4 lo_clk run vdd 0 clockgen
 xbridge rf a1 a2 a3 a4 b1 b2 b3 b4 ph1 ph2 ph3 ph4 code run vdd 0 bridge
@@ -345,7 +352,7 @@ xcap a1 a2 a3 a4 b1 b2 b3 b4 run vdd 0 capbank
 .control
 set num_threads=1
 save v(ph1) {' '.join(f'v({name})' for name in names)} {swap_saves}
-tran 5p {BRIDGE_RUN_NS:g}n 0 25p
+tran 5p {at(BRIDGE_RUN_CYCLES):.5g} 0 25p
 wrdata gates.txt v(ph1) {' '.join(f'v({name})' for name in names)}
 wrdata swaps.txt {swap_saves}
 .endc
@@ -367,6 +374,10 @@ wrdata swaps.txt {swap_saves}
 
     columns = [f"{name}{path}" for path in range(1, 5) for name in ("ph", "a", "b", "gpa")]
     swaps = rfmeasure.read_waveforms(folder / "swaps.txt", columns)
+    for path in range(1, 5):
+        last = rfmeasure.crossings(*swaps[f"gpa{path}"], vdd / 2, rising=False)
+        if len(last) == 0 or last[-1] > min(closed, rises[0]):
+            raise BlockError(f"path {path}'s plates did not swap back before rf closed and the gate window began")
     found = np.array([swap_kicks(swaps[f"ph{path}"][0], swaps[f"ph{path}"][1], swaps[f"a{path}"][1],
                                  swaps[f"b{path}"][1], swaps[f"gpa{path}"][1], vdd) for path in range(1, 5)])
     return gates, found[:, :2], found[:, 2]

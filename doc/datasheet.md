@@ -60,7 +60,7 @@ Rows at 433.92 MHz from 50 Ω with the receiver input model, on the extracted br
 | model CW rejection with the low MIM value (dB) | | 13.28 | 11.36 | 10.85 | 13.54 |
 | model noise figure, estimate (dB) | <= 6 (stretch) | 1.29 | 0.99 | 1.11 | 1.42 |
 
-The model's insertion loss is 0.6 to 1.0 dB below the transistors', since it does not carry the plates' parasitic capacitance. It does carry the charge that a plate switch injects at each swap (design review R23): in its bridge run the plates of every path swap twice each way with rf left open, both plates dip to about -118 mV at tt while they float, and the path's voltage v_a - v_b steps by -0.78 mV where the code turns to 1 and +0.77 mV where it turns to 0, so that the plate facing rf always ends about 0.78 mV lower (0.31 pC across the 400 pF path). The steps range from 0.69 mV at ss_cold to 0.85 mV at ff_hot, and in hand runs of the model at the four corners they move its CW rejection by less than 0.001 dB. The slow corners carry the kit's high MIM value, and with the low value at ss_hot the model's CW rejection falls by 0.21 dB to 10.85 dB (design review R12). Capacitor mismatch costs nothing measurable: the kit's matching figure gives 10.5 ppm for a path's 220 units, and the worst of three patterns at 3 sigma moves the rejection by less than 0.0001 dB. The noise figure is a model estimate, because ngspice has no periodic noise analysis. It folds the AC noise of a conducting path and of rfbias at fLO into the shunt impedance that the model's own insertion loss implies, and it does not carry the receiver's own noise. At tt with six fixed-seed mismatch samples, bridge_rf reads 12.45 to 12.67 dB (`make bridge-mismatch`).
+The model's insertion loss is 0.6 to 1.0 dB below the transistors', since it does not carry the plates' parasitic capacitance. It does carry the charge that a plate switch injects at each swap (design review R23): in its bridge run the plates of every path swap twice each way with rf left open, both plates dip to about -118 mV at tt while they float, and the path's voltage v_a - v_b steps by -0.78 mV where the code turns to 1 and +0.77 mV where it turns to 0, so that the plate facing rf always ends about 0.77 mV lower (0.31 pC across the 400 pF path). Over the corners the step ranges from 0.68 mV (ss_cold) to 0.85 mV (ff_hot) and the dip from -107 mV (ff_hot) to -118 mV (ss_cold). In hand runs of the model at the four corners the steps move its CW rejection by less than 0.001 dB. The slow corners carry the kit's high MIM value, and with the low value at ss_hot the model's CW rejection falls by 0.21 dB to 10.85 dB (design review R12). Capacitor mismatch costs nothing measurable: the kit's matching figure gives 10.5 ppm for a path's 220 units, and the worst of three patterns at 3 sigma moves the rejection by less than 0.0001 dB. The noise figure is a model estimate, because ngspice has no periodic noise analysis. It folds the AC noise of a conducting path and of rfbias at fLO into the shunt impedance that the model's own insertion loss implies, and it does not carry the receiver's own noise. At tt with six fixed-seed mismatch samples, bridge_rf reads 12.45 to 12.67 dB (`make bridge-mismatch`).
 
 The whole IP draws 7.41 mW at tt with code B, the code that swaps the plates most often. Charging the four rf switch gates once per LO cycle takes P = N Cg VDD² fLO = 2.40 mW at tt, from the gate capacitance of the model's block run. clockgen took 0.77 mW and the sequencer about 0.10 mW in their own block runs on the schematic bridge, which leaves about 4.1 mW for the plate switch drivers, the bridge's flops and the drawn gate and phase wiring.
 
@@ -93,11 +93,11 @@ A late sample costs no timing inside the filter. The sequencer runs from lo_clk 
 
 | code | insertion loss (dB) | rise against aligned (dB) | CW rejection (dB) | worst other-code rejection (dB) |
 |---|---|---|---|---|
-| A | 2.36 | 0.97 | 12.57 | 12.57 |
-| B | 2.87 | 1.48 | 12.07 | 11.88 |
-| C | 2.87 | 1.48 | 12.07 | 11.88 |
+| A | 2.36 | 0.97 | 12.61 | 12.61 |
+| B | 2.88 | 1.49 | 12.11 | 11.91 |
+| C | 2.88 | 1.49 | 12.11 | 11.91 |
 
-Every figure stays inside its limit at tt, with 1.88 dB of orthogonal rejection left at worst. Over the four corners the sampling point moves by 53 ps (449.8 to 502.7 ps after the rise), and an en edge inside that band can be taken by either fall, depending on the corner and the jitter. A receiver that times its chips from en and does not keep en out of the band will see the loss above on those wakes, about one in twenty when en is not synchronous with ckp.
+Every figure stays inside its limit at tt, with 1.91 dB of orthogonal rejection left at worst. Over the four corners the sampling point moves by 53 ps (449.8 to 502.7 ps after the rise), and an en edge inside that band can be taken by either fall, depending on the corner and the jitter. A receiver that times its chips from en and does not keep en out of the band will see the loss above on those wakes, about one in twenty when en is not synchronous with ckp.
 
 ## Test mode
 
@@ -134,19 +134,19 @@ Rejection at 433.92 MHz of each signal (column) by each filter (row), in dB. Row
 
 | filter | row 0 | A | B | C |
 |---|---|---|---|---|
-| row 0 | 0.00 | 13.21 | 13.19 | 13.19 |
-| A | 13.53 | 0.00 | 13.24 | 13.24 |
-| B | 13.56 | 13.50 | 0.00 | 13.32 |
-| C | 13.56 | 13.50 | 13.32 | 0.00 |
+| row 0 | 0.00 | 13.25 | 13.23 | 13.23 |
+| A | 13.57 | 0.00 | 13.28 | 13.28 |
+| B | 13.60 | 13.54 | 0.00 | 13.36 |
+| C | 13.60 | 13.54 | 13.36 | 0.00 |
 
 Across fLO, with the insertion loss and CW rejection of code A and the worst rejection over every ordered pair of codes A, B and C:
 
 | fLO (MHz) | insertion loss (dB) | CW rejection (dB) | worst other-code rejection (dB) | worst pair |
 |---|---|---|---|---|
 | 300 | 1.43 | 12.79 | 12.32 | C through A |
-| 375 | 1.42 | 13.45 | 13.07 | C through A |
-| 433.92 | 1.39 | 13.53 | 13.24 | B (and C) through A |
-| 450 | 1.30 | 12.76 | 12.54 | B through A |
+| 375 | 1.42 | 13.43 | 13.05 | C through A |
+| 433.92 | 1.39 | 13.57 | 13.28 | B (and C) through A |
+| 450 | 1.30 | 12.74 | 12.52 | B through A |
 
 ![rejection against fLO, model at tt](records_rejection.png)
 
