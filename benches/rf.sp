@@ -64,8 +64,10 @@ rtester tout 0 1meg
 
 xdut rf ckp ckn en code_sel0 code_sel1 test_en path_sel0 path_sel1 tout vdd 0 olesift
 
-* device bypass cuts the cpu by about a third, and without it the operating point at tt falls back to a slow transient search
-.options klu bypass=1
+* device bypass cuts the cpu by about a third
+* klu's default pivot threshold stalls the operating point at tt on a badly scaled row, and bypass alone
+* settles it with the wrong supply current
+.options klu bypass=1 pivrel=0.1
 .meas tran p_flo param='flo'
 .meas tran p_ten2 param='ten2'
 .meas tran p_tgrid1 param='tgrid1'

@@ -297,3 +297,46 @@ Without block tables, model/paths.py took each path's phase from the time modulo
 The model's bridge run now toggles the code twice each way before its gate window and leaves rf open through 1 pF while the plates swap, so that a path holds its voltage and only the swap moves it. Each path's v_a - v_b, read at the rise of its own phase before and after each swap, steps by -0.78 mV where the code turns to 1 and +0.77 mV where it turns to 0 at tt (0.68 to 0.85 mV over the corners). Both plates dip to -107 to -118 mV while they float. The model adds the step to each path at every sign change of the code. In hand runs of the model at the four corners with signoff's headers, the steps moved the CW rejection by less than 0.001 dB and the insertion loss by less than 0.001 dB, so the model's loss stays 0.6 to 1.0 dB below the transistors' for want of the plates' parasitic capacitance.
 
 The first version placed the toggles at fixed times (10 to 25 ns). At 300 MHz the last swap then fell inside the gate window of the last three LO cycles, where one path's rf gate stayed low, and `make records` read 0.94 dB of loss at 300 MHz against 1.43 dB before. The toggles, the open rf and the run length are now counted in LO cycles from en, and the run fails when a path's plates have not swapped back before rf closes and the gate window begins. Moving the toggles also moved the model's CW rejection at 433.92 MHz by up to 0.05 dB (13.534 to 13.575 dB at tt, 11.62 to 11.71 dB at ss_cold), through the gate waveforms, whose timing in the window shifts by about 10 ps.
+
+## The operating point at tt failed on a pivot, not on a node
+
+Without device bypass, the rf deck's operating point at tt fails direct Newton, gmin stepping and source stepping, and ngspice falls back to its transient search. Hand runs of the deck with only an `op` found no bistable or floating node behind it. The same point comes out of Sparse 1.3, of KLU with a nodeset on every node and of KLU with a pivot threshold of 0.1 (`pivrel`, default 0.001), within 0.32 mV on every node and with -11.0 nA from the supply. After gmin stepping only the supply's branch current is left unconverged, swinging between 142 nA and -674 nA while no device current moves by more than 1 fA, so the error comes from the linear solve. About 130 nodes are set by leakage alone (the bridge's switched driver rail vsw at 2.8 mV while the header is off, the flops' stack nodes at 31 to 41 mV, the kit cells' inner nodes) beside wiring of 1 to 3 mΩ. Trivial edits such as six 0 V ammeters in the supplies decide whether the plain point converges.
+
+Bypass let the point converge at tt, but with +51.2 nA from the supply instead of -11.0 nA (nodes within 0.32 mV, so the transient started correctly). With the six ammeters added, bypass converged by gmin stepping onto a false point (run at 0.86 V and 213 mA from the supply). rf, orthogonal and testmode therefore also take `pivrel=0.1`. With both options the operating point at tt converges in 61 iterations to -11.0014 nA, the same as the reference, and a 60 ns slice of the rf deck at tt took the same time points (3,555 against 3,550) and CPU (118.8 s against 118.3 s, run side by side). Hand runs of `signoff sim` in copies of this tree with both options read as follows, against the runs with bypass alone.
+
+| bench and corner | figure | bypass | bypass and pivrel=0.1 |
+|---|---|---|---|
+| rf, tt | CW rejection (dB) | 12.747 | 12.745 |
+| rf, tt | insertion loss (dB) | 2.3025 | 2.3005 |
+| rf, tt | wake (ns) | 96.49 | 96.49 |
+| rf, ss_hot | CW rejection (dB) | 10.919 | 10.917 |
+| rf, ss_hot | insertion loss (dB) | 2.0577 | 2.0581 |
+| orthogonal, tt | rejection (dB) | 12.693 | 12.693 |
+| orthogonal, tt | power (mW) | 7.4087 | 7.4082 |
+| orthogonal, ss_hot | rejection (dB) | 10.972 | 10.973 |
+| testmode, ss_hot, worst of 6 samples | read_error_mv | 4.078 | 4.083 |
+
+powerdown and bridge_rf keep plain KLU, since their operating points converge without help.
+
+## CPU against the architecture's table
+
+The table counts core-seconds at the rates of the first CI run, whose rf bench took 1,147 s at tt. This machine is slower. The first circuit's own decks (commit 921ae49, schematic bridge, decks written by `signoff sim` there and run by hand with the same ngspice settings) were run here side by side with the present decks, each pair started together so that both saw the same load of about eight runs.
+
+| deck at tt | present circuit | first circuit | ratio | first CI run | present at the first run's rate |
+|---|---|---|---|---|---|
+| rf, 1,150 ns | 2,013 s | 2,368 s | 0.85 | 1,147 s | 975 s (table 980) |
+| orthogonal, per ns | 1,678 s for 1,000 ns | 2,391 s for 1,150 ns | 0.81 | 1,127 s for 1,150 ns | 791 s for 1,000 ns (table 800) |
+| testmode, one sample | 162 to 210 s for 2.925 µs (CI run of 079f0a0) | 449 to 475 s for 7.3 µs | 0.40 | 302 s | 120 s (table 120) |
+
+The first circuit's rf deck took 2,368 s here against 1,147 s on the first CI machine, so this machine runs the same deck about 2.1 times slower at that load (1.8 times in a lighter run of 2,067 s). Counted at the first run's rates, the present circuit therefore meets the table's whole-circuit lines. It costs 0.81 to 0.85 of the first circuit per simulated nanosecond, against the 0.85 that the table assumed, and the rf line includes the model's block runs.
+
+Three ways to cut the whole-circuit runs further were tried in hand runs of `signoff sim` in copies of this tree, and none was taken, since each moved a figure by more than the 0.05 dB that the architecture allows or saved too little:
+
+| change | figure moved | saving |
+|---|---|---|
+| charge tolerance 1e-12 and a 50 ps step limit | CW rejection at ss_hot 10.917 to 11.096 dB, orthogonal at tt 12.691 to 12.514 dB | 40% of the transient time in a 60 ns slice |
+| the same with a 100 ps limit | insertion loss at tt 2.30 to 2.76 dB | 47% |
+| a 50 ps step limit alone | CW rejection at ss_hot 10.917 to 10.965 dB, insertion loss at tt 2.303 to 2.277 dB, orthogonal within 0.03 dB | 8 to 11% of the time points in a slice |
+| truncation tolerance 14 (default 7) | orthogonal at tt 12.691 to 12.749 dB | 20% of the transient time in a slice |
+
+The 50 ps limit alone stays inside 0.05 dB, but it would raise the worst corner's CW rejection, the figure with the least margin, by 0.048 dB for under a tenth of the time, so the 25 ps limit is kept.
