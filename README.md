@@ -21,7 +21,7 @@ Each of the four paths holds one floating 400 pF capacitor between plates a and 
 
 ## Results
 
-Every whole-circuit row below simulates the drawn bridge's extraction (capacitance, fingers merged) with its drawn wiring resistance on the kit's metal and via models, the other blocks as hand-written transistor netlists with junction areas and estimated wire loads, and the sequencer synthesized onto the kit's cells and simulated from their layout with its capacitance. The worst value over the corner's runs is shown. Every figure comes from the fresh-clone CI run of 85674ac (`bash .ci/run`, which ended SIGNOFF PASS on both configurations), and the model figures are printed by the rf bench in the same run.
+Every whole-circuit row below simulates the drawn bridge's extraction (capacitance, fingers merged) with its drawn wiring resistance on the kit's metal and via models, the other blocks as hand-written transistor netlists with junction areas and estimated wire loads, and the sequencer synthesized onto the kit's cells and simulated from their layout with its capacitance. The worst value over the corner's runs is shown. Every figure comes from the fresh-clone CI run of 319d7f8 (`bash .ci/run`, which ended SIGNOFF PASS on both configurations), and the model figures are printed by the rf bench in the same run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench and source |
 |---|---|---|---|---|---|---|
@@ -31,14 +31,14 @@ Every whole-circuit row below simulates the drawn bridge's extraction (capacitan
 | wake_up | <= 400 ns | 96.5 | 114.9 | 114.9 | 87.3 | rf, extracted bridge |
 | power | <= 8 mW | 7.41 |  |  |  | orthogonal (code B), extracted bridge |
 | powerdown_current | <= 5 uA |  |  |  | 2.23 | powerdown, extracted bridge |
-| test_reading, 6 samples | <= 15 mV | 4.20 | 3.88 | 4.08 | 4.99 | testmode, extracted bridge, mismatch |
+| test_reading, 6 samples | <= 15 mV | 4.23 | 3.90 | 4.08 | 4.98 | testmode, extracted bridge, mismatch |
 | buffer_stability | >= 50 deg | 69.5 | 73.0 | 73.8 | 65.1 | stability, testbuf |
 | bridge cw_rejection | >= 10 dB | 12.53 |  | 10.46 | 12.49 | bridge_rf (signoff/bridge.toml), extracted bridge |
-| model_agreement | <= 1.5 dB | 0.79 | 0.83 | 0.14 | 0.86 | rf, the model (13.53, 11.62, 11.06 and 13.54 dB) against the extracted bridge |
+| model_agreement | <= 1.5 dB | 0.83 | 0.74 | 0.18 | 0.86 | rf, the model (13.57, 11.71, 11.10 and 13.54 dB) against the extracted bridge |
 | logic_bench, logic_reset | 0 | 0, 0 |  |  |  | logic, RTL in Icarus |
 | flow_setup_slack | >= 0 ns | 0.074 |  |  |  | flow, routed sequencer at ss_n40C_1v60 |
 | flow_hold_slack, flow_violations | >= 0 ns, 0 | 0.209, 0 |  |  |  | flow, routed sequencer |
-| noise_figure (stretch) | <= 6 dB | 1.29 | 0.99 | 1.11 | 1.42 | rf, model estimate |
+| noise_figure (stretch) | <= 6 dB | 1.30 | 1.00 | 1.10 | 1.42 | rf, model estimate |
 
 The stretch CW rejection of 15 dB is not reached at any corner. The noise figure is a model estimate from AC noise runs of a conducting path and of rfbias, since ngspice has no periodic noise analysis. signoff/pending is empty: the model carries the charge that a plate switch injects at each swap (design review R23).
 
@@ -112,23 +112,23 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## CPU time
 
-Simulated time and wall time of each bench in the fresh-clone CI run of 85674ac on an 8-core machine, where `signoff run` keeps 8 runs going at once, so that each run's wall time is close to its CPU time. The rf and orthogonal benches and testmode include about 3 minutes of kit-cell extraction that signoff makes once for each configuration.
+Simulated time and wall time of each bench in the fresh-clone CI run of 319d7f8 on an 8-core machine, where `signoff run` keeps 8 runs going at once, so that each run's wall time is close to its CPU time. The rf and orthogonal benches and testmode include about 3 minutes of kit-cell extraction that signoff makes once for each configuration.
 
 | run | simulated time | wall at tt (range over corners) |
 |---|---|---|
-| rf, with the model's block runs (about 45 s) | 850 ns matched with two wakes, then 300 ns CW | 1,975 s (1,799 to 2,077) |
-| orthogonal | 400 ns code B, then 300 ns each of C and A | 1,652 s (1,513 to 1,775) |
-| testmode, one sample (6 at each of 4 corners) | 2.925 µs at a 20 MHz clock | 170 to 197 s |
-| powerdown, ff_hot only | 430 ns and a DC point | 494 s |
+| rf, with the model's block runs (51 to 64 s) | 850 ns matched with two wakes, then 300 ns CW | 2,244 s (2,088 to 2,413) |
+| orthogonal | 400 ns code B, then 300 ns each of C and A | 1,917 s (1,732 to 2,032) |
+| testmode, one sample (6 at each of 4 corners) | 2.925 µs at a 20 MHz clock | 217 to 231 s (188 to 246) |
+| powerdown, ff_hot only | 430 ns and a DC point | 577 s |
 | stability | AC and DC points | 1 to 2 s |
 | logic | 10.4 µs of RTL in Icarus | 1 s |
-| flow | the stock flow and four timing views | 149 s on 2 cores |
-| bridge_rf (signoff/bridge.toml) | 500 ns matched, then 300 ns CW | 491 s (468 to 500) |
-| `make model` at tt, by hand | the block runs, which read the kit through its .lib section, and the state model | 105 s |
-| signoff/bridge.toml, whole | DRC, LVS, extraction, bridge_rf at three corners and its fault | 10.3 minutes |
-| signoff/olesift.toml, whole | every row above and three faults | 47.0 minutes |
-| whole CI run | | 58.5 minutes, 21,490 core-seconds |
+| flow | the stock flow and four timing views | 145 s on 2 cores |
+| bridge_rf (signoff/bridge.toml) | 500 ns matched, then 300 ns CW | 642 s (582 to 673) |
+| `make model` at tt, by hand | the block runs, which read the kit through its .lib section, and the state model | 137 s |
+| signoff/bridge.toml, whole | DRC, LVS, extraction, bridge_rf at three corners and its fault | about 12 minutes |
+| signoff/olesift.toml, whole | every row above and three faults | 53.8 minutes |
+| whole CI run | | 68.4 minutes, 24,950 core-seconds |
 
-The fresh-clone CI run of 079f0a0, which adds only documents, the model's phase-window rounding and a shorter pip list, gave the same figures in 57.0 minutes and 21,220 core-seconds.
+The fresh-clone CI run of 079f0a0 took 57.0 minutes and 21,220 core-seconds for the same benches. The machine was slower on the day of the run of 319d7f8: bridge_rf and powerdown, whose decks did not change, ran about 30% and 17% longer.
 
-The architecture's table counts core-seconds at the rates of the first CI run, and this machine runs the same decks about twice as slowly. The first circuit's rf deck (commit 921ae49) took 2,368 s here at tt, against 1,147 s in its own CI run, while the present rf deck took 2,013 s beside it under the same load. At the first run's rates the present circuit therefore costs about 975 core-seconds per rf corner (table 980), 791 per orthogonal corner (table 800) and 120 per testmode sample (table 120). Counted that way, with the rest of the run scaled by the rf ratio, the whole run of 079f0a0 comes to about 11,200 core-seconds and 28 minutes on 8 cores, inside the table's 12,500 core-seconds and 30 minutes. On this machine it takes 57 minutes, so a 2-core machine of this speed would not finish inside CI's 120 minutes. doc/design_notes.md gives the pairs of runs and the solver settings that were tried and not taken, because they moved a figure by more than 0.05 dB. rf and orthogonal keep `minutes` at 150 and 120, more than twice their runs here, and the other benches stay under signoff's 30 minutes by a factor of three or more.
+The architecture's table counts core-seconds at the rates of the first CI run, and this machine runs the same decks about twice as slowly. The first circuit's rf deck (commit 921ae49) took 2,368 s here at tt, against 1,147 s in its own CI run, while the present rf deck took 2,013 s beside it under the same load. At the first run's rates the present circuit therefore costs about 975 core-seconds per rf corner (table 980), 791 per orthogonal corner (table 800) and 120 per testmode sample (table 120). Counted that way, with the rest of the run scaled by the rf ratio, the whole run of 079f0a0 comes to about 11,200 core-seconds and 28 minutes on 8 cores, inside the table's 12,500 core-seconds and 30 minutes, and the model's block runs to under 32 core-seconds of each rf run (limit 60). On this machine the run takes 57 to 68 minutes, so a 2-core machine of this speed would not finish inside CI's 120 minutes. doc/design_notes.md gives the pairs of runs and the solver settings that were tried and not taken, because they moved a figure by more than 0.05 dB. rf and orthogonal keep `minutes` at 150 and 120, more than twice their runs here, and the other benches stay under signoff's 30 minutes by a factor of three or more.

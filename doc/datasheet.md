@@ -42,7 +42,7 @@ Row k at chip n is (-1)^popcount(k AND n), and the code pin is 1 for a +1 chip, 
 
 ## Performance
 
-Rows at 433.92 MHz from 50 Ω with the receiver input model, on the extracted bridge (drawn wiring resistance on the kit's metal and via models) with every other block as transistors. Each figure is the worst of its corner's runs, all from the fresh-clone CI run of 85674ac. The model rows come from the model that the rf bench runs at each corner from its own block runs.
+Rows at 433.92 MHz from 50 Ω with the receiver input model, on the extracted bridge (drawn wiring resistance on the kit's metal and via models) with every other block as transistors. Each figure is the worst of its corner's runs, all from the fresh-clone CI run of 319d7f8. The model rows come from the model that the rf bench runs at each corner from its own block runs.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -52,15 +52,15 @@ Rows at 433.92 MHz from 50 Ω with the receiver input model, on the extracted br
 | enable to within 1 dB of the settled matched amplitude (ns) | <= 400 | 96.5 | 114.9 | 114.9 | 87.3 |
 | power with code B (mW) | <= 8 | 7.41 | | | |
 | power-down current (µA) | <= 5 | | | | 2.23 |
-| test-mode reading against its level, 6 mismatch samples (mV) | <= 15 | 4.20 | 3.88 | 4.08 | 4.99 |
+| test-mode reading against its level, 6 mismatch samples (mV) | <= 15 | 4.23 | 3.90 | 4.08 | 4.98 |
 | testbuf phase margin into the tester pin (degrees) | >= 50 | 69.5 | 73.0 | 73.8 | 65.1 |
 | CW rejection of the bridge alone, ideal phases (dB) | >= 10 | 12.53 | | 10.46 | 12.49 |
-| model CW rejection (dB) | | 13.53 | 11.62 | 11.06 | 13.54 |
-| model against transistors on CW rejection (dB) | <= 1.5 | 0.79 | 0.83 | 0.14 | 0.86 |
-| model CW rejection with the low MIM value (dB) | | 13.28 | 11.36 | 10.85 | 13.54 |
-| model noise figure, estimate (dB) | <= 6 (stretch) | 1.29 | 0.99 | 1.11 | 1.42 |
+| model CW rejection (dB) | | 13.57 | 11.71 | 11.10 | 13.54 |
+| model against transistors on CW rejection (dB) | <= 1.5 | 0.83 | 0.74 | 0.18 | 0.86 |
+| model CW rejection with the low MIM value (dB) | | 13.32 | 11.45 | 10.88 | 13.54 |
+| model noise figure, estimate (dB) | <= 6 (stretch) | 1.30 | 1.00 | 1.10 | 1.42 |
 
-The model's insertion loss is 0.6 to 1.0 dB below the transistors', since it does not carry the plates' parasitic capacitance. It does carry the charge that a plate switch injects at each swap (design review R23): in its bridge run the plates of every path swap twice each way with rf left open, both plates dip to about -118 mV at tt while they float, and the path's voltage v_a - v_b steps by -0.78 mV where the code turns to 1 and +0.77 mV where it turns to 0, so that the plate facing rf always ends about 0.77 mV lower (0.31 pC across the 400 pF path). Over the corners the step ranges from 0.68 mV (ss_cold) to 0.85 mV (ff_hot) and the dip from -107 mV (ff_hot) to -118 mV (ss_cold). In hand runs of the model at the four corners the steps move its CW rejection by less than 0.001 dB. The slow corners carry the kit's high MIM value, and with the low value at ss_hot the model's CW rejection falls by 0.21 dB to 10.85 dB (design review R12). Capacitor mismatch costs nothing measurable: the kit's matching figure gives 10.5 ppm for a path's 220 units, and the worst of three patterns at 3 sigma moves the rejection by less than 0.0001 dB. The noise figure is a model estimate, because ngspice has no periodic noise analysis. It folds the AC noise of a conducting path and of rfbias at fLO into the shunt impedance that the model's own insertion loss implies, and it does not carry the receiver's own noise. At tt with six fixed-seed mismatch samples, bridge_rf reads 12.45 to 12.67 dB (`make bridge-mismatch`).
+The model's insertion loss is 0.6 to 1.0 dB below the transistors', since it does not carry the plates' parasitic capacitance. It does carry the charge that a plate switch injects at each swap (design review R23): in its bridge run the plates of every path swap twice each way with rf left open, both plates dip to about -118 mV at tt while they float, and the path's voltage v_a - v_b steps by -0.78 mV where the code turns to 1 and +0.77 mV where it turns to 0, so that the plate facing rf always ends about 0.77 mV lower (0.31 pC across the 400 pF path). Over the corners the step ranges from 0.68 mV (ss_cold) to 0.85 mV (ff_hot) and the dip from -107 mV (ff_hot) to -118 mV (ss_cold). In hand runs of the model at the four corners the steps move its CW rejection by less than 0.001 dB. The slow corners carry the kit's high MIM value, and with the low value at ss_hot the model's CW rejection falls by 0.22 dB to 10.88 dB (design review R12). Capacitor mismatch costs nothing measurable: the kit's matching figure gives 10.5 ppm for a path's 220 units, and the worst of three patterns at 3 sigma moves the rejection by less than 0.0001 dB. The noise figure is a model estimate, because ngspice has no periodic noise analysis. It folds the AC noise of a conducting path and of rfbias at fLO into the shunt impedance that the model's own insertion loss implies, and it does not carry the receiver's own noise. At tt with six fixed-seed mismatch samples, bridge_rf reads 12.45 to 12.67 dB (`make bridge-mismatch`).
 
 The whole IP draws 7.41 mW at tt with code B, the code that swaps the plates most often. Charging the four rf switch gates once per LO cycle takes P = N Cg VDD² fLO = 2.40 mW at tt, from the gate capacitance of the model's block run. clockgen took 0.77 mW and the sequencer about 0.10 mW in their own block runs on the schematic bridge, which leaves about 4.1 mW for the plate switch drivers, the bridge's flops and the drawn gate and phase wiring.
 
@@ -116,7 +116,7 @@ The testmode bench runs this procedure and then steps rf through 191, 197, 209 a
 
 ![every test-mode reading against its level, 24 runs](testmode_readings.png)
 
-The plot gives every reading of the 24 testmode runs in the same CI run against its level (`make testmode-plot`). The worst is 4.99 mV, at ff_hot.
+The plot gives every reading of the 24 testmode runs in the same CI run against its level (`make testmode-plot`). The worst is 4.98 mV, at ff_hot.
 
 ## Layout
 
