@@ -40,7 +40,7 @@ def model_paths(values, f_lo=F_LO, cap_f=None):
         switch_ohm=[loop] * paths.PATHS,
         cap_f=list(cap_f) if cap_f is not None else [values["path_cap_f"]] * paths.PATHS,
         cycle_conductance=cycle_conductance(values),
-        swap_kick_v=values.get("swap_kick_v"),
+        swap_kick_v=values["swap_kick_v"],
         steps_per_cycle=128,
     )
 
@@ -116,6 +116,7 @@ def corner_figures(folder, header, netlist, vdd):
     mismatch = mismatch_cost_db(lambda caps: cw_rejection_db(model_paths(values, cap_f=caps)),
                                 values["path_cap_f"], sigma, figures["cw_rejection_db"])
     low_mim = cw_rejection_db(model_paths(values, cap_f=[values["path_cap_low_mim_f"]] * paths.PATHS))
+    kick_v = float(np.mean(np.abs(values["swap_kick_v"])))
     noise = noise_figure_db(figures["insertion_loss_db"], values["noise_switch_ohm"], values["noise_switch_v2"],
                             values["noise_bias_a2"])
 
@@ -125,8 +126,8 @@ def corner_figures(folder, header, netlist, vdd):
         "path_cap_low_mim_pf": values["path_cap_low_mim_f"] * 1e12,
         "drive_power_mw": drive_power_w(values, vdd) * 1e3,
         # the plate swaps' step in a path's voltage and the charge across its capacitor that makes it
-        "swap_kick_mv": float(np.mean(np.abs(values["swap_kick_v"]))) * 1e3,
-        "swap_charge_pc": float(np.mean(np.abs(values["swap_kick_v"]))) * values["path_cap_f"] * 1e12,
+        "swap_kick_mv": kick_v * 1e3,
+        "swap_charge_pc": kick_v * values["path_cap_f"] * 1e12,
         "swap_dip_mv": float(np.mean(values["swap_dip_v"])) * 1e3,
     }
     result.update(figures)
