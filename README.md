@@ -131,4 +131,4 @@ Simulated time and wall time of each bench in the fresh-clone CI run of 319d7f8 
 
 The fresh-clone CI run of 079f0a0 took 57.0 minutes and 21,220 core-seconds for the same benches. The machine was slower on the day of the run of 319d7f8: bridge_rf and powerdown, whose decks did not change, ran about 30% and 17% longer.
 
-The architecture's table counts core-seconds at the rates of the first CI run, and this machine runs the same decks about twice as slowly. The first circuit's rf deck (commit 921ae49) took 2,368 s here at tt, against 1,147 s in its own CI run, while the present rf deck took 2,013 s beside it under the same load. At the first run's rates the present circuit therefore costs about 975 core-seconds per rf corner (table 980), 791 per orthogonal corner (table 800) and 120 per testmode sample (table 120). Counted that way, with the rest of the run scaled by the rf ratio, the whole run of 079f0a0 comes to about 11,200 core-seconds and 28 minutes on 8 cores, inside the table's 12,500 core-seconds and 30 minutes, and the model's block runs to under 32 core-seconds of each rf run (limit 60). On this machine the run takes 57 to 68 minutes, so a 2-core machine of this speed would not finish inside CI's 120 minutes. doc/design_notes.md gives the pairs of runs and the solver settings that were tried and not taken, because they moved a figure by more than 0.05 dB. rf and orthogonal keep `minutes` at 150 and 120, more than twice their runs here, and the other benches stay under signoff's 30 minutes by a factor of three or more.
+The architecture's table counts core-seconds at the rates of the first CI run, and this machine runs the same decks about twice as slowly. The first circuit's rf deck (commit 921ae49) took 2,368 s here at tt, against 1,147 s in its own CI run, while the present rf deck took 2,013 s beside it under the same load. At the first run's rates the present circuit therefore costs about 975 core-seconds per rf corner (table 980), 791 per orthogonal corner (table 800) and 120 per testmode sample (table 120). Counted that way, with the rest of the run scaled by the rf ratio, the whole run of 079f0a0 comes to about 11,200 core-seconds and 28 minutes on 8 cores, inside the table's 12,500 core-seconds and 30 minutes, and the model's block runs to under 32 core-seconds of each rf run (limit 60). On this machine the run takes 57 to 68 minutes, so a 2-core machine of this speed would not finish inside CI's 120 minutes. doc/design_notes.md gives the pairs of runs and the solver settings that were tried and not taken, because they moved a figure by more than 0.05 dB. rf and orthogonal set `minutes` to 150 and 140, more than twice their slowest runs (67 and 69 minutes in hand runs with 10 to 20 others sharing the machine), and the other benches stay under signoff's 30 minutes by a factor of three or more.
