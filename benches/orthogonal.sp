@@ -69,7 +69,7 @@ rtester tout 0 1meg
 xdut rf ckp ckn en code_sel0 code_sel1 test_en path_sel0 path_sel1 tout vdd 0 olesift
 
 * device bypass cuts the cpu by about a third
-* klu's default pivot threshold stalls the operating point at tt on a badly scaled row, and bypass alone
+* klu's default pivot threshold stalls the operating point at tt on the badly scaled matrix, and bypass alone
 * settles it with the wrong supply current
 .options klu bypass=1 pivrel=0.1
 .meas tran p_flo param='flo'

@@ -296,7 +296,7 @@ Without block tables, model/paths.py took each path's phase from the time modulo
 
 The model's bridge run now toggles the code twice each way before its gate window and leaves rf open through 1 pF while the plates swap, so that a path holds its voltage and only the swap moves it. Each path's v_a - v_b, read at the rise of its own phase before and after each swap, steps by -0.78 mV where the code turns to 1 and +0.77 mV where it turns to 0 at tt (0.68 to 0.85 mV over the corners). Both plates dip to -107 to -118 mV while they float. The model adds the step to each path at every sign change of the code. In hand runs of the model at the four corners with signoff's headers, the steps moved the CW rejection by less than 0.001 dB and the insertion loss by less than 0.001 dB, so the model's loss stays 0.6 to 1.0 dB below the transistors' for want of the plates' parasitic capacitance.
 
-The first version placed the toggles at fixed times (10 to 25 ns). At 300 MHz the last swap then fell inside the gate window of the last three LO cycles, where one path's rf gate stayed low, and `make records` read 0.94 dB of loss at 300 MHz against 1.43 dB before. The toggles, the open rf and the run length are now counted in LO cycles from en, and the run fails when a path's plates have not swapped back before rf closes and the gate window begins. Moving the toggles also moved the model's CW rejection at 433.92 MHz by up to 0.05 dB (13.534 to 13.575 dB at tt, 11.62 to 11.71 dB at ss_cold), through the gate waveforms, whose timing in the window shifts by about 10 ps.
+The first version placed the toggles at fixed times (10 to 25 ns). At 300 MHz the last swap then fell inside the gate window of the last three LO cycles, where one path's rf gate stayed low, and `make records` read 0.94 dB of loss at 300 MHz against 1.43 dB before. The toggles, the open rf and the run length are now counted in LO cycles from en, and the run fails when a path's plates have not swapped back before rf closes and the gate window begins. Moving the toggles also moved the model's CW rejection at 433.92 MHz by up to 0.09 dB (13.534 to 13.575 dB at tt, 11.62 to 11.71 dB at ss_cold), through the gate waveforms, whose timing in the window shifts by about 10 ps.
 
 ## The operating point at tt failed on a pivot, not on a node
 
