@@ -8,6 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 
 import bridge  # noqa: E402
+import draw  # noqa: E402
 import merge_fingers  # noqa: E402
 
 KIT_RES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "ngspice", "r+c",
@@ -25,20 +26,20 @@ def kit_value(name):
 
 def test_sheet_and_cut_values_follow_the_kit():
     for layer in ("m1", "m2", "m3", "m4", "m5"):
-        assert bridge.SHEET[layer] == pytest.approx(kit_value("r" + layer), rel=1e-3)
+        assert draw.SHEET[layer] == pytest.approx(kit_value("r" + layer), rel=1e-3)
     for cut, name in (("mcon", "rcl1"), ("via1", "rcvia"), ("via2", "rcvia2"), ("via3", "rcvia3"), ("via4", "rcvia4")):
-        assert bridge.CUT_OHMS[cut] == pytest.approx(kit_value(name), rel=1e-3)
+        assert draw.CUT_OHMS[cut] == pytest.approx(kit_value(name), rel=1e-3)
 
 
 def test_metal4_strap():
     # 100 um of 2 um metal4: 50 squares of 0.047 ohm
-    strap = bridge.metal("strap", [("m4", 2.0)], 100.0)
+    strap = draw.metal("strap", [("m4", 2.0)], 100.0)
     assert strap["ohms"] == pytest.approx(2.35, rel=0.02)
 
 
 def test_stacked_stripe():
     # 10 um of metal1 (0.26 um) beside metal2 (0.28 um): 4.81 and 4.46 ohm in parallel
-    strap = bridge.metal("stripe", [("m1", 0.26), ("m2", 0.28)], 10.0)
+    strap = draw.metal("stripe", [("m1", 0.26), ("m2", 0.28)], 10.0)
     assert strap["ohms"] == pytest.approx(2.315, rel=0.02)
 
 
@@ -70,13 +71,13 @@ def test_drawn_path_within_budget():
 
 def test_bad_geometry_is_refused():
     with pytest.raises(ValueError):
-        bridge.metal("strap", [("m4", 0.0)], 10.0)
+        draw.metal("strap", [("m4", 0.0)], 10.0)
     with pytest.raises(ValueError):
-        bridge.metal("strap", [("m4", 2.0)], 0.0)
+        draw.metal("strap", [("m4", 2.0)], 0.0)
     with pytest.raises(ValueError):
         bridge.cuts("array", "via3", 0)
     with pytest.raises(KeyError):
-        bridge.metal("strap", [("m9", 2.0)], 10.0)
+        draw.metal("strap", [("m9", 2.0)], 10.0)
 
 
 def test_wiring_file(tmp_path):
