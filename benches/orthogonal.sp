@@ -8,7 +8,7 @@ olesift orthogonal bench: filter code B against inputs B, C and A
 .param vemf=63.25m
 .param ten={12*tck+0.25*tck}
 * en crossing to the first ph3 at typical, and the switch drivers' delay after it
-.param dph3=3.93n ddrive=0.38n
+.param dph3=5.08n ddrive=0.38n
 .param tgrid={ten+dph3+ddrive}
 .param tdelay={tgrid-floor(tgrid/tcode)*tcode}
 .param usea=0 useb=1 usec=0
@@ -78,13 +78,15 @@ xdut rf ckp ckn en code_sel0 code_sel1 test_en path_sel0 path_sel1 tout vdd 0 ol
 
 .control
 set num_threads=1
-save v(rf) v(rft) i(vsupply) v(xdut.ph1_b) v(xdut.ph2_b) v(xdut.ph3_b) v(xdut.ph4_b)
+save v(rf) v(rft) i(vsupply) i(v.xdut.vclock) i(v.xdut.vsequencer) i(v.xdut.vbridge) i(v.xdut.vcapbank) i(v.xdut.vtest)
++ v(xdut.ph1_b) v(xdut.ph2_b) v(xdut.ph3_b) v(xdut.ph4_b)
 + v(xdut.xbridge.xp1_ga) v(xdut.xbridge.xp1_gb) v(xdut.xbridge.xp1_gpa) v(xdut.xbridge.xp1_gpb)
 + v(xdut.xbridge.xp2_ga) v(xdut.xbridge.xp2_gb) v(xdut.xbridge.xp2_gpa) v(xdut.xbridge.xp2_gpb)
 + v(xdut.xbridge.xp3_ga) v(xdut.xbridge.xp3_gb) v(xdut.xbridge.xp3_gpa) v(xdut.xbridge.xp3_gpb)
 + v(xdut.xbridge.xp4_ga) v(xdut.xbridge.xp4_gb) v(xdut.xbridge.xp4_gpa) v(xdut.xbridge.xp4_gpb)
 tran 5p 400n 0 25p
 wrdata orthogonal_b.txt v(rf) v(rft) i(vsupply)
+wrdata orthogonal_blocks.txt i(v.xdut.vclock) i(v.xdut.vsequencer) i(v.xdut.vbridge) i(v.xdut.vcapbank) i(v.xdut.vtest)
 wrdata orthogonal_gates.txt v(xdut.xbridge.xp1_ga) v(xdut.xbridge.xp1_gb) v(xdut.xbridge.xp1_gpa) v(xdut.xbridge.xp1_gpb)
 + v(xdut.xbridge.xp2_ga) v(xdut.xbridge.xp2_gb) v(xdut.xbridge.xp2_gpa) v(xdut.xbridge.xp2_gpb)
 + v(xdut.xbridge.xp3_ga) v(xdut.xbridge.xp3_gb) v(xdut.xbridge.xp3_gpa) v(xdut.xbridge.xp3_gpb)

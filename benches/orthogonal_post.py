@@ -6,13 +6,14 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rfmeasure as rf  # noqa: E402
 
 # gate voltage at which an rf switch starts to conduct
 CONDUCTION_THRESHOLD = 0.5
+
+# blocks with a 0 V source in their supply in circuits/olesift.spice
+BLOCKS = ["clockgen", "sequencer", "bridge", "capbank", "test"]
 
 
 def parameters(log):
@@ -34,16 +35,19 @@ def main():
             losses[name] = rf.last_period_loss_db(waves, grid, f_lo)[0]
         rejection, worst = rf.worst_rejection_db({name: rf.rejection_db(losses[name], losses["B"]) for name in ("C", "A")})
 
-        # supply power over the last code period of the matched run
+        # supply power over the last code period of the matched run, whole and by block
         _, start = rf.last_period_loss_db(matched, grid, f_lo)
+        period = rf.CODE_CHIPS * rf.CHIP_CYCLES / f_lo
         time, current = matched["supply"]
-        window = (time >= start) & (time < start + rf.CODE_CHIPS * rf.CHIP_CYCLES / f_lo)
-        power = -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]) * vdd
+        power = rf.mean_power(time, -current, start, period, vdd)
+        supplies = rf.read_waveforms(folder / "orthogonal_blocks.txt", BLOCKS)
+        block_power = {name: rf.mean_power(*supplies[name], start, period, vdd) for name in BLOCKS}
 
         names = [f"{gate}{path}" for path in range(1, 5) for gate in ("ga", "gb", "gpa", "gpb")]
         gates = rf.read_waveforms(folder / "orthogonal_gates.txt", names)
         make, brake, swaps = rf.switch_margins(gates, vdd, grid)
         gap, overlap = rf.phase_gap_and_overlap(gates, vdd, CONDUCTION_THRESHOLD, start)
+        skew = rf.phase_skew(gates, vdd, f_lo, start)
     except (rf.MeasureError, OSError, KeyError) as error:
         print(f"orthogonal post failed: {error}", file=sys.stderr)
         return 1
@@ -52,11 +56,14 @@ def main():
     print(f"rejection_a_db = {rf.rejection_db(losses['A'], losses['B']):.4f}")
     print(f"matched_loss_db = {losses['B']:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    for name, value in block_power.items():
+        print(f"power_{name}_mw = {value * 1e3:.4f}")
     print(f"make_margin_ps = {make * 1e12:.1f}")
     print(f"break_margin_ps = {brake * 1e12:.1f}")
     print(f"plate_swaps = {swaps}")
     print(f"phase_gap_ps = {gap * 1e12:.1f}")
     print(f"phase_overlap_ps = {overlap * 1e12:.1f}")
+    print(f"phase_skew_ps = {skew * 1e12:.1f}")
     return 0
 
 

@@ -22,7 +22,7 @@ from model import run as model  # noqa: E402
 LEAVES = ("clockgen", "bridge", "capbank", "rfbias", "testmux", "testbuf")
 GRID_TOLERANCE = 50e-12
 # ckp periods from the sampling edge to the first ph1
-WAKE_PERIODS = 2
+WAKE_PERIODS = 3
 
 
 def top_netlist():
@@ -97,12 +97,16 @@ def measure(folder, log):
     if abs(grid_error) > GRID_TOLERANCE:
         raise rf.MeasureError(f"the first ph1 after the wake is {grid_error * 1e12:.0f} ps off the stimulus grid")
 
+    # each path's first plate make after the second wake against its first rf switch turn-on
+    wake_make = rf.wake_make_margin_from_edges(rf.wake_edges(log))
+
     return {
         "insertion_loss_db": matched_loss,
         "cw_rejection_db": rf.rejection_db(cw_loss, matched_loss),
         "cw_loss_db": cw_loss,
         "wake_ns": wake * 1e9,
         "first_ph1_grid_error_ps": grid_error * 1e12,
+        "wake_make_margin_ps": wake_make * 1e12,
     }
 
 
@@ -122,6 +126,8 @@ def model_figures(folder, cw_rejection_db):
         "model_mim_sigma_ppm": found["mim_sigma_ppm"],
         "model_mismatch_cost_db": found["mismatch_cost_db"],
         "model_cw_rejection_low_mim_db": found["cw_rejection_low_mim_db"],
+        "model_phase_overlap_ps": found["phase_overlap_ps"],
+        "model_overlap_cost_db": found["overlap_cost_db"],
         "model_noise_figure_db": found["noise_figure_db"],
     }
 

@@ -6,12 +6,13 @@ olesift rf bench: matched code A with two wakes, then CW
 .param vdd=1.8
 .param flo=433.92e6 tlo={1/flo} tck={tlo/2} tchip={4*tlo} tcode={16*tchip}
 .param vemf=63.25m
+.csparam vsup={vdd}
 .param cw=0
 
 * en changes midway between ckp edges, so every corner samples it on the same edge
 .param ten1={12*tck+0.25*tck} tsleep={ten1+87*tck} ten2={ten1+174*tck}
 * en crossing to the first ph3 at typical, which starts chip 0, and the switch drivers' delay after it
-.param dph3=3.93n ddrive=0.38n
+.param dph3=5.08n ddrive=0.38n
 .param tgrid1={ten1+dph3+ddrive} tgrid2={ten2+dph3+ddrive}
 .param tgrid={cw > 0.5 ? tgrid1 : tgrid2}
 .param tdelay={tgrid-floor(tgrid/tcode)*tcode}
@@ -76,9 +77,26 @@ xdut rf ckp ckn en code_sel0 code_sel1 test_en path_sel0 path_sel1 tout vdd 0 ol
 
 .control
 set num_threads=1
-save v(rf) v(rft) v(en) v(xdut.ph1)
+* the gates of the extracted bridge, for each path's first plate make against its first rf switch turn-on
+* after the second wake
+save v(rf) v(rft) v(en) v(xdut.ph1) v(xdut.run_b)
++ v(xdut.xbridge.xp1_ga) v(xdut.xbridge.xp1_gb) v(xdut.xbridge.xp1_gpa) v(xdut.xbridge.xp1_gpb)
++ v(xdut.xbridge.xp2_ga) v(xdut.xbridge.xp2_gb) v(xdut.xbridge.xp2_gpa) v(xdut.xbridge.xp2_gpb)
++ v(xdut.xbridge.xp3_ga) v(xdut.xbridge.xp3_gb) v(xdut.xbridge.xp3_gpa) v(xdut.xbridge.xp3_gpb)
++ v(xdut.xbridge.xp4_ga) v(xdut.xbridge.xp4_gb) v(xdut.xbridge.xp4_gpa) v(xdut.xbridge.xp4_gpb)
 tran 5p 850n 0 25p
 wrdata rf_matched.txt v(rf) v(rft) v(en) v(xdut.ph1)
+let vh = vsup/2
+let t_run2 = -1
+meas tran t_run2 when v(xdut.run_b)=$&vh rise=2
+echo "wake_run = $&t_run2"
+foreach path 1 2 3 4
+  foreach gate ga gb gpa gpb
+    let edge = -1
+    meas tran edge when v(xdut.xbridge.xp{$path}_{$gate})=$&vh rise=1 td=$&t_run2
+    echo "wake_edge_{$gate}{$path} = $&edge"
+  end
+end
 alterparam cw=1
 reset
 save v(rf) v(rft)

@@ -1,5 +1,7 @@
 """RF figures of the filter from transient waveforms: band power, losses, per-chip envelope and wake time."""
 
+import re
+
 import numpy as np
 
 CHIP_CYCLES = 4
@@ -227,3 +229,68 @@ def wake_make_margin(gates, vdd, run):
             raise MeasureError(f"no plate of path {path} is made after run")
         margins.append(first_edge_after(time, gate, vdd / 2, run) - min(makes))
     return min(margins)
+
+
+def wake_edges(log):
+    """The first rising edge of each gate after the second wake, from the rf deck's wake_edge_NAME lines."""
+    edges = {}
+    for name, value in re.findall(r"(?m)^wake_edge_(\w+)\s*=\s*(.*?)\s*$", log):
+        try:
+            edges[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"unreadable wake edge of {name}: {value!r}") from None
+    return edges
+
+
+def wake_make_margin_from_edges(edges):
+    """The same least margin from the first rising edge of each gate after run, as the rf deck measures
+    them (ga1, gb1, gpa1, gpb1 and so on, in seconds; a negative time is a measure that found no edge)."""
+    margins = []
+    for path in range(1, 5):
+        names = [f"{gate}{path}" for gate in ("ga", "gb", "gpa", "gpb")]
+        if missing := [name for name in names if name not in edges]:
+            raise MeasureError(f"no first edge of {', '.join(missing)}")
+        if bad := [name for name in names if not np.isfinite(edges[name]) or edges[name] <= 0]:
+            raise MeasureError(f"{', '.join(bad)} did not rise after run")
+        margins.append(min(edges[f"ga{path}"], edges[f"gb{path}"]) - min(edges[f"gpa{path}"], edges[f"gpb{path}"]))
+    return min(margins)
+
+
+def mean_power(time, current, start, duration, vdd):
+    """Mean power drawn over [start, start + duration) by a current that flows into the block from a supply at vdd."""
+    window = (time >= start) & (time < start + duration)
+    if np.count_nonzero(window) < 2 or time[window][-1] - time[window][0] < 0.9 * duration:
+        raise MeasureError(f"the supply current does not cover {duration * 1e9:.1f} ns from {start * 1e9:.1f} ns")
+    return float(np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]) * vdd)
+
+
+def phase_skew(gates, vdd, f_lo, after):
+    """Skew between paths at the RF switch gates: each path's mean rise at vdd/2 against its own
+    quarter-period slot (path i at (i - 1)/4 of the LO period after path 1), largest less smallest.
+
+    gates holds ga and gb of every path (ga1 .. gb4) as (time, value); edges before after are left out.
+    """
+    period = 1 / f_lo
+    offsets = {}
+    for path in range(1, 5):
+        names = [f"ga{path}", f"gb{path}"]
+        if missing := [name for name in names if name not in gates]:
+            raise MeasureError(f"no gate waveform {', '.join(missing)}")
+        time, gate_a = gates[names[0]]
+        gate = np.maximum(gate_a, gates[names[1]][1])
+        if not np.all(np.isfinite(gate)):
+            raise MeasureError(f"the gates of path {path} hold values that are not finite")
+        rises = crossings(time, gate, vdd / 2, rising=True)
+        rises = rises[rises > after]
+        if len(rises) < 2:
+            raise MeasureError(f"path {path} has fewer than two rf gate rises after {after:.4g} s")
+        offsets[path] = rises - (path - 1) * period / 4
+    reference = offsets[1][0]
+    means = []
+    for path, values in offsets.items():
+        # each rise folded onto the period about path 1's first rise
+        folded = np.mod(values - reference + period / 2, period) - period / 2
+        if np.ptp(folded) > period / 8:
+            raise MeasureError(f"the rf gate rises of path {path} wander by {np.ptp(folded) * 1e12:.0f} ps")
+        means.append(float(np.mean(folded)))
+    return max(means) - min(means)

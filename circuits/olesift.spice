@@ -9,13 +9,20 @@
 .include ../build/sequencer/sequencer.spice
 
 .subckt olesift rf ckp ckn en code_sel0 code_sel1 test_en path_sel0 path_sel1 tout vdd vss
-xclock ckp ckn en ph1 ph2 ph3 ph4 lo_clk run vdd vss clockgen
-xseq lo_clk_s run_s code_sel0 code_sel1 test_en path_sel0 path_sel1 code sel1 sel2 sel3 sel4 buf_en vdd vss sequencer
-xbridge rf_b ba1 ba2 ba3 ba4 bb1 bb2 bb3 bb4 ph1_b ph2_b ph3_b ph4_b code_b run_b vdd vss_b bridge
-xcap ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 run_c vdd vss capbank
+xclock ckp ckn en ph1 ph2 ph3 ph4 lo_clk run vdd_clock vss clockgen
+xseq lo_clk_s run_s code_sel0 code_sel1 test_en path_sel0 path_sel1 code sel1 sel2 sel3 sel4 buf_en vdd_sequencer vss sequencer
+xbridge rf_b ba1 ba2 ba3 ba4 bb1 bb2 bb3 bb4 ph1_b ph2_b ph3_b ph4_b code_b run_b vdd_bridge vss_b bridge
+xcap ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 run_c vdd_capbank vss capbank
 xbias rf vss rfbias
-xmux ca1 ca2 ca3 ca4 sel1 sel2 sel3 sel4 mux vdd vss testmux
-xbuf mux tout buf_en vdd vss testbuf
+xmux ca1 ca2 ca3 ca4 sel1 sel2 sel3 sel4 mux vdd_test vss testmux
+xbuf mux tout buf_en vdd_test vss testbuf
+
+* supply current of each block
+vclock vdd vdd_clock 0
+vsequencer vdd vdd_sequencer 0
+vbridge vdd vdd_bridge 0
+vcapbank vdd vdd_capbank 0
+vtest vdd vdd_test 0
 
 * rf trunk, ground return and plate wiring
 xwire rf rf_b vss vss_b ba1 ba2 ba3 ba4 bb1 bb2 bb3 bb4 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 bridge_wiring

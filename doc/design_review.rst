@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had only the specification and the plan. Each finding below came with a failing case worked by hand or with an idealized model. The plan was fixed as stated, no limit was eased, and every serious finding is covered by a test or a bench run in this project. Rows R14 and R15 came from a second reading of the plan and were checked the same way. Rows R16 to R23 came from the review of the first whole circuit, which read its netlists and the runs of a fresh-clone CI.
+The architecture was reviewed before design work by reviewers who had only the specification and the plan. Each finding below came with a failing case worked by hand or with an idealized model. The plan was fixed as stated, no limit was eased, and every serious finding is covered by a test or a bench run in this project. Rows R14 and R15 came from a second reading of the plan and were checked the same way. Rows R16 to R23 came from the review of the first whole circuit, which read its netlists and the runs of a fresh-clone CI. Rows R25 to R37 came from the review of the specification built, whose findings were checked against runs of the landed project or worked with the kit's figures.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,68 @@ The architecture was reviewed before design work by reviewers who had only the s
      - serious
      - Two retime flops: ra on ph3 for paths 1 and 2, rb on ph2 for paths 3 and 4, which gives path 3 half a cycle and the sequencer three quarters. Every flop is a drawn six-NAND set flop whose q and qb come from inverters sized for the r line.
      - bridge_rf on the extraction at tt, ss_hot and ff_hot (make and break margins), and rf and orthogonal at ss_cold and ss_hot with the bridge extracted.
+   * - R25
+     - In a whole-circuit run at tt with code A carrying data, every symbol after a data flip lost 5.36 to 5.44 dB and every repeated bit 2.30 to 2.41 dB, because each flip swings every capacitor from one polarity to the other with a time constant of about 48 ns in a 147 ns symbol. The datasheet's data figures came from the model alone.
+     - serious
+     - Data records on transistors at tt for length 16 and 64, beside the model's, and the 64-chip code as a mode.
+     - not built yet: the modes and the transistor records come after the drawn core (signoff/pending lists them).
+   * - R26
+     - In an ideal study a dump of every capacitor in the first LO cycle of each symbol raised the loss from 1.60 to 3.84 dB and cut CW rejection from 16.2 to 11.4 dB at length 16, and lowered the rejection of an orthogonal code with its own data.
+     - serious for the plan
+     - The model runs every case with and without the dump, and the dump is built only where it gains.
+     - not built yet: the model's dump study comes with the modes.
+   * - R27
+     - After a wake the first plate make came 217 to 309 ps after the path's first RF switch turn-on, since ph1 followed run by 0.74 ns while the driver rail and plate gates needed 1.1 to 1.5 ns.
+     - serious
+     - Two more latches in clockgen hold the clock gate one more ckp period after run, so the first ph1 follows run by about 1.9 ns.
+     - rf (wake_make_margin_ps in the second wake at every corner), bridge_rf and clockgen_rf.
+   * - R28
+     - Adjacent RF gates overlapped above 0.5 V by 19.5 to 26.6 ps in the whole circuit, against the plan's 10 ps, and no document said so.
+     - budget
+     - The README and the datasheet state the gap at VDD/2 and the overlap at every corner. The model removes the overlap from the measured gate conductance and prints what that gains.
+     - orthogonal (phase_gap_ps, phase_overlap_ps) and rf (model_overlap_cost_db) at every corner.
+   * - R29
+     - The rf and ground routes from the core's edge to the bridge's centre add 0.125 to 0.176 ohm at tt even on full-width metal5, and about 8.9 dB of CW rejection is lost on a 14 um trunk at ss_hot.
+     - serious
+     - The IP's rf and vss pins sit on top metal over the bridge's centre, and the remaining routes are drawn into the core's wiring include.
+     - not built yet: the core assembly (signoff/pending lists it).
+   * - R30
+     - Capacitance-only extraction passes a capbank drawn with 4 via3 cuts at a plate entry (0.85 ohm at tt, about 2 dB of CW rejection at ss_hot), and even a correct drawing has 0.07 to 0.12 ohm of spreading in the metal3 plate.
+     - serious
+     - layout/capbank.py computes each plate's resistance on the kit's models into an include that capbank_rf, the whole circuit and the model use, with a test against a hand figure.
+     - capbank_rf at tt, ss_hot and ff_hot, its test, and the planted fault capbank_plate_vias.
+   * - R31
+     - The bridge's phase lines run ph2, ph1, ph3, ph4 from the top, so a core script that brings clockgen's outputs in phase order crosses ph1 and ph2 while every block's LVS passes.
+     - serious
+     - The assembled core gets its own DRC, LVS and extraction, with a planted fault that crosses two drawn phase lines.
+     - not built yet: the core assembly.
+   * - R32
+     - The new rows, a length-64 run, and capbank's extraction in two configurations came to about 16,500 core-seconds against the 12,500 line.
+     - serious
+     - Length-64 runs, data records and two-port checks on transistors are make targets. Each block-level row simulates at most 800 ns a corner, with one extraction of each cell per configuration.
+     - the README's CPU table.
+   * - R33
+     - A six-bit row parity does not fit one LO cycle at 450 MHz at the flow's slow corner (about 2.3 ns against 2.22 ns).
+     - budget
+     - The next chip's sign is built in registered stages over the chip's four LO cycles.
+     - not built yet: the index pins come with the modes.
+   * - R34
+     - The capbank reset loop, both reset switches in series with 400 pF, gave 24 ns at tt and 33 ns at ss_hot, so a 100 ns sleep left 4.8% of the voltage at ss_hot.
+     - minor
+     - The reset switches are 40 um each, which gives 16.5 ns at tt and 22.5 ns at ss_hot.
+     - benches/blocks/capbank_tb.sp (tau_ns, reset_1pct_ns) and the rf bench's two wakes.
+   * - R35
+     - A one-port Touchstone file holds only at its own terminations: taken at 25 ohm it predicts 3.0 dB of in-band loss where the filter gives 1.7 dB.
+     - minor
+     - A two-port between the stated source and the receiver model, with its terminations named.
+     - not built yet: the two-port comes with the modes.
+   * - R36
+     - A CW at fLO plus or minus 27.12 MHz carries code A's own spectral line and is barely rejected, and an orthogonal code 3 chips late is rejected by about 11 dB instead of 15.
+     - minor
+     - The datasheet gives CW rejection against offset and orthogonal rejection against chip offset from the model.
+     - not built yet: the curves come with the modes.
+   * - R37
+     - In place in the whole circuit at tt clockgen draws 1.38 mW, the sequencer 0.22 mW and the bridge 5.80 mW, while the datasheet's split came from block runs (0.77 and 0.10 mW).
+     - budget
+     - The orthogonal bench measures each block's power in place through a 0 V source in its supply, and the datasheet's split uses it.
+     - orthogonal (power_clockgen_mw, power_sequencer_mw, power_bridge_mw, power_capbank_mw, power_test_mw at every corner).

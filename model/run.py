@@ -23,6 +23,8 @@ BOLTZMANN = 1.380649e-23
 T0 = 290.0
 # sign of each path's spread, two paths high and two low
 SPREAD_PATTERNS = ((1, 1, -1, -1), (1, -1, 1, -1), (1, -1, -1, 1))
+# gate voltage at which an rf switch starts to conduct
+CONDUCTION_THRESHOLD = 0.5
 
 
 def cycle_conductance(values):
@@ -32,16 +34,40 @@ def cycle_conductance(values):
     return 1.0 / (np.abs(rf_ohm) + values["plate_switch_ohm"] + values["wiring_ohm"])
 
 
-def model_paths(values, f_lo=F_LO, cap_f=None):
-    """The four paths from the block runs, with the capacitance of each path when given."""
+def without_overlap(gate_v, threshold=CONDUCTION_THRESHOLD):
+    """The rf gate voltages (paths x samples) with every overlap removed: where more than one gate stands above
+    the switch's conduction threshold, only the highest keeps its voltage and the others are taken to 0 V."""
+    gate = np.array(gate_v, dtype=float)
+    if gate.ndim != 2 or gate.shape[0] != paths.PATHS or not np.all(np.isfinite(gate)):
+        raise ValueError(f"the gate voltages must be finite paths x samples, not {gate.shape}")
+    above = gate > threshold
+    shared = np.count_nonzero(above, axis=0) > 1
+    strongest = np.argmax(gate, axis=0)
+    for path in range(paths.PATHS):
+        gate[path, shared & (strongest != path)] = 0.0
+    return gate
+
+
+def overlap_s(gate_v, f_lo=F_LO, threshold=CONDUCTION_THRESHOLD):
+    """Time in one LO cycle during which two or more rf gates stand above the conduction threshold."""
+    gate = np.asarray(gate_v, dtype=float)
+    shared = np.count_nonzero(gate > threshold, axis=0) > 1
+    return float(np.count_nonzero(shared)) / gate.shape[1] / f_lo
+
+
+def model_paths(values, f_lo=F_LO, cap_f=None, overlap=True, steps_per_cycle=128):
+    """The four paths from the block runs, with the capacitance of each path when given, and with the
+    overlap of adjacent rf gates removed when overlap is False."""
     loop = values["rf_switch_ohm"] + values["plate_switch_ohm"] + values["wiring_ohm"]
+    if not overlap:
+        values = dict(values, gate_v=without_overlap(values["gate_v"]).tolist())
     return paths.Paths(
         f_lo=f_lo,
         switch_ohm=[loop] * paths.PATHS,
         cap_f=list(cap_f) if cap_f is not None else [values["path_cap_f"]] * paths.PATHS,
         cycle_conductance=cycle_conductance(values),
         swap_kick_v=values["swap_kick_v"],
-        steps_per_cycle=128,
+        steps_per_cycle=steps_per_cycle,
     )
 
 
@@ -116,6 +142,11 @@ def corner_figures(folder, header, netlist, vdd):
     mismatch = mismatch_cost_db(lambda caps: cw_rejection_db(model_paths(values, cap_f=caps)),
                                 values["path_cap_f"], sigma, figures["cw_rejection_db"])
     low_mim = cw_rejection_db(model_paths(values, cap_f=[values["path_cap_low_mim_f"]] * paths.PATHS))
+    # the cost of the overlap is what removing it from the gate conductance gains, with a step for
+    # every sample of the gate waveforms so that no overlap falls between steps
+    fine = len(values["gate_v"][0])
+    overlap_cost = (cw_rejection_db(model_paths(values, overlap=False, steps_per_cycle=fine))
+                    - cw_rejection_db(model_paths(values, steps_per_cycle=fine)))
     kick_v = float(np.mean(np.abs(values["swap_kick_v"])))
     noise = noise_figure_db(figures["insertion_loss_db"], values["noise_switch_ohm"], values["noise_switch_v2"],
                             values["noise_bias_a2"])
@@ -135,6 +166,8 @@ def corner_figures(folder, header, netlist, vdd):
         "mim_sigma_ppm": sigma * 1e6,
         "mismatch_cost_db": mismatch,
         "cw_rejection_low_mim_db": low_mim,
+        "phase_overlap_ps": overlap_s(values["gate_v"]) * 1e12,
+        "overlap_cost_db": overlap_cost,
         "noise_figure_db": noise,
     })
     return result

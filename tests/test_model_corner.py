@@ -2,6 +2,7 @@ import math
 import os
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -170,3 +171,44 @@ def test_missing_library_section_fails(tmp_path):
     header.write_text(f".lib {root}/kit.lib.spice ff\n")
     with pytest.raises(blocks.BlockError):
         blocks.low_mim_header(header, tmp_path / "run")
+
+
+# overlap of adjacent rf gates
+
+def overlapping_gates(first, second, samples=400):
+    """Paths 1 and 2 overlap over samples 90 to 109, with the given peak of each there."""
+    gate = np.zeros((4, samples))
+    gate[0, 0:110] = first
+    gate[1, 90:200] = second
+    gate[2, 200:300] = 1.8
+    gate[3, 300:400] = 1.8
+    return gate
+
+
+@pytest.mark.parametrize("first, second", [(1.8, 1.2), (1.2, 1.8)])
+def test_overlap_removal_keeps_the_higher_gate_in_either_order(first, second):
+    cleaned = run.without_overlap(overlapping_gates(first, second))
+    weaker, stronger = (1, 0) if first > second else (0, 1)
+    assert np.all(cleaned[weaker, 90:110] == 0.0)
+    assert np.all(cleaned[stronger, 90:110] > 1.0)
+    # nothing outside the overlap moves
+    original = overlapping_gates(first, second)
+    assert np.array_equal(cleaned[:, :90], original[:, :90])
+    assert np.array_equal(cleaned[:, 110:], original[:, 110:])
+
+
+def test_gates_below_the_threshold_are_no_overlap():
+    gate = overlapping_gates(1.8, 0.4)
+    assert np.array_equal(run.without_overlap(gate), gate)
+    assert run.overlap_s(gate, f_lo=1e9) == 0.0
+
+
+def test_overlap_time_of_a_known_table():
+    # 20 of 400 samples of a 1 ns cycle: 50 ps
+    assert run.overlap_s(overlapping_gates(1.8, 1.8), f_lo=1e9) == pytest.approx(50e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("gate", [np.zeros((3, 100)), np.full((4, 100), np.nan), np.zeros(100)])
+def test_overlap_removal_of_a_bad_table_fails(gate):
+    with pytest.raises(ValueError):
+        run.without_overlap(gate)

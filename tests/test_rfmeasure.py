@@ -299,3 +299,72 @@ def test_wake_make_margin_without_a_make_fails():
              for path in range(1, 5) for gate in ("ga", "gb", "gpa", "gpb")}
     with pytest.raises(rf.MeasureError):
         rf.wake_make_margin(gates, 1.8, 0.5e-9)
+
+
+def wake_log(edges):
+    return "\n".join(f"wake_edge_{name} = {value}" for name, value in edges.items()) + "\n"
+
+
+def made_edges(plate_make, switch_on):
+    edges = {}
+    for path in range(1, 5):
+        edges.update({f"ga{path}": switch_on[path - 1], f"gb{path}": switch_on[path - 1] + 1.1e-9,
+                      f"gpa{path}": plate_make[path - 1], f"gpb{path}": plate_make[path - 1] + 2e-9})
+    return edges
+
+
+def test_wake_edges_read_the_deck_lines():
+    edges = rf.wake_edges("x\nwake_edge_ga1 = 2.5e-07\nwake_edge_gpb4 = -1\n")
+    assert edges == {"ga1": 2.5e-7, "gpb4": -1.0}
+
+
+def test_wake_edges_garbled_value_fails():
+    with pytest.raises(rf.MeasureError):
+        rf.wake_edges("wake_edge_ga1 = failed\n")
+
+
+@pytest.mark.parametrize("late_path", [1, 4])
+def test_wake_make_margin_from_edges_picks_the_late_plate(late_path):
+    # every plate made 800 ps ahead of its switch, except one made 300 ps after it
+    switch_on = [400e-9 + k * 0.576e-9 for k in range(4)]
+    plate_make = [t - 800e-12 for t in switch_on]
+    plate_make[late_path - 1] = switch_on[late_path - 1] + 300e-12
+    margin = rf.wake_make_margin_from_edges(rf.wake_edges(wake_log(made_edges(plate_make, switch_on))))
+    assert margin == pytest.approx(-300e-12, abs=1e-15)
+
+
+def test_wake_make_margin_from_edges_takes_the_earlier_gate_of_each_pair():
+    switch_on = [400e-9] * 4
+    edges = made_edges([399e-9] * 4, switch_on)
+    edges["gb2"] = 399.5e-9
+    edges["gpb3"] = 398e-9
+    assert rf.wake_make_margin_from_edges(edges) == pytest.approx(0.5e-9, abs=1e-15)
+
+
+def test_wake_make_margin_from_edges_without_an_edge_fails():
+    edges = made_edges([399e-9] * 4, [400e-9] * 4)
+    edges["gpa2"] = -1.0
+    with pytest.raises(rf.MeasureError):
+        rf.wake_make_margin_from_edges(edges)
+    del edges["gpa2"]
+    with pytest.raises(rf.MeasureError):
+        rf.wake_make_margin_from_edges(edges)
+
+
+def test_mean_power_of_a_known_current():
+    # 2 mA for the first half of 10 ns and 0 after, from 1.8 V: 1.8 mW
+    time = np.linspace(0, 20e-9, 2001)
+    current = np.where(time < 5e-9, 2e-3, 0.0)
+    assert rf.mean_power(time, current, 0.0, 10e-9, 1.8) == pytest.approx(1.8e-3, rel=0.02)
+    assert rf.mean_power(time, current, 10e-9, 10e-9, 1.8) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_mean_power_follows_the_sign_of_the_current():
+    time = np.linspace(0, 10e-9, 101)
+    assert rf.mean_power(time, np.full(101, -1e-3), 0.0, 10e-9, 1.8) == pytest.approx(-1.8e-3, rel=1e-3)
+
+
+def test_mean_power_past_the_run_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(rf.MeasureError):
+        rf.mean_power(time, np.ones(101), 5e-9, 10e-9, 1.8)
