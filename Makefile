@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/olesift.toml
 
-.PHONY: all sequencer layout extraction layout-plot rf-plot testmode-plot bridge-mismatch tables test rf model records records-plot wake-window logic flow check signoff clean
+.PHONY: all sequencer layout extraction layout-plot capbank-plot rf-plot testmode-plot bridge-mismatch tables test rf model records records-plot wake-window logic flow check signoff clean
 
 all: sequencer layout
 
@@ -12,13 +12,16 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv rtl/synth.tcl rtl/netlist.py
 	TMPDIR=/tmp yosys -q -c rtl/synth.tcl
 	$(PYTHON) rtl/netlist.py build/sequencer/sequencer.json $@
 
-# drawn bridge and its wiring include, then its extraction with the fingers merged
-layout: build/layout/bridge_wiring.spice
+# drawn bridge and capbank with their wiring includes, then the bridge's extraction with the fingers merged
+layout: build/layout/bridge_wiring.spice build/layout/capbank_wiring.spice
 
 extraction: build/layout/bridge_extracted.spice
 
 build/layout/bridge.gds build/layout/bridge_wiring.spice: layout/bridge.py
 	$(PYTHON) layout/bridge.py
+
+build/layout/capbank.gds build/layout/capbank_wiring.spice: layout/capbank.py layout/draw.py
+	$(PYTHON) layout/capbank.py
 
 build/layout/bridge_extracted.spice: build/layout/bridge.gds layout/merge_fingers.py layout/magic_netlist.toml circuits/bridge.spice
 	$(SIGNOFF) extract layout/magic_netlist.toml bridge --to build/layout/magic
@@ -27,7 +30,13 @@ build/layout/bridge_extracted.spice: build/layout/bridge.gds layout/merge_finger
 layout-plot: doc/bridge_layout.png
 
 doc/bridge_layout.png: build/layout/bridge.gds layout/plot.py
-	$$PYTHON_EXE layout/plot.py
+	$$PYTHON_EXE layout/plot.py bridge
+
+capbank-plot: doc/capbank_layout.png
+
+doc/capbank_layout.png: build/layout/capbank.gds layout/plot.py
+	$$PYTHON_EXE layout/plot.py capbank
+
 
 # bridge_rf at tt with six fixed-seed mismatch samples, recorded in doc/design_notes.md
 bridge-mismatch: sequencer extraction
@@ -76,10 +85,21 @@ flow:
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic
 
+# the whole circuit and the model take capbank's plates from its wiring include
+rf model records: layout
+
 # every configuration in signoff/, whole
-signoff: sequencer extraction
-	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
+# the whole circuit on six cores while the block configurations take three, one after another, because
+# the whole circuit's long runs set the wall time
+BLOCK_CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml))
+
+signoff: sequencer layout extraction
+	@mkdir -p build; status=0; \
+	$(SIGNOFF) run $(CONFIG) -j 6 > build/signoff_whole.log 2>&1 & whole=$$!; \
+	for config in $(BLOCK_CONFIGS); do \
+		echo "== signoff run $$config"; $(SIGNOFF) run $$config -j 3 || status=1; done; \
+	wait $$whole || status=1; \
+	echo "== signoff run $(CONFIG)"; cat build/signoff_whole.log; exit $$status
 
 check: test signoff
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Renders build/layout/bridge.gds to doc/bridge_layout.png with the kit's layer colours.
-Run with the Python that has the klayout module ($PYTHON_EXE)."""
+"""Renders a drawn cell, build/layout/CELL.gds (bridge unless named), to doc/CELL_layout.png with the
+kit's layer colours. Run with the Python that has the klayout module ($PYTHON_EXE)."""
 
 import os
 import sys
@@ -8,14 +8,14 @@ import sys
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "layout", "bridge.gds")
-PNG = os.path.join(ROOT, "doc", "bridge_layout.png")
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+LONG_SIDE = 1400
 
 
 def main():
-    source = sys.argv[1] if len(sys.argv) > 1 else GDS
-    target = sys.argv[2] if len(sys.argv) > 2 else PNG
+    cell = sys.argv[1] if len(sys.argv) > 1 else "bridge"
+    source = os.path.join(ROOT, "build", "layout", f"{cell}.gds")
+    target = os.path.join(ROOT, "doc", f"{cell}_layout.png")
     view = lay.LayoutView()
     view.load_layout(source)
     view.load_layer_props(LYP)
@@ -24,7 +24,9 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.save_image(target, 500, 1400)
+    box = view.cellview(0).layout().top_cell().dbbox()
+    scale = LONG_SIDE / max(box.width(), box.height())
+    view.save_image(target, round(box.width() * scale), round(box.height() * scale))
     print(f"{target}: {os.path.getsize(target) // 1024} kB")
 
 

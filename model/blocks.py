@@ -333,6 +333,7 @@ def gate_waveforms(folder, header, netlist, f_lo, flat):
     swap_saves = " ".join(f"v(ph{path}) v(a{path}) v(b{path}) v({plates[path - 1]})" for path in range(1, 5))
     deck = f"""olesift model: rf gate timing and plate swaps
 {header_lines(header, netlist)}
+.include {capbank_wiring()}
 .param tck={period / 2}
 vsupply vdd 0 {{vdd}}
 vckp ckp_s 0 pulse(0 {{vdd}} 1n 50p 50p {{tck/2-50p}} {{tck}})
@@ -347,7 +348,8 @@ vhold hold 0 pwl(0 1 {opened:.5g} 1 {opened + 10e-12:.5g} 0 {closed:.5g} 0 {clos
 crf rf 0 1p
 xclock ckp ckn en ph1 ph2 ph3 ph4 lo_clk run vdd 0 clockgen
 xbridge rf a1 a2 a3 a4 b1 b2 b3 b4 ph1 ph2 ph3 ph4 code run vdd 0 bridge
-xcap a1 a2 a3 a4 b1 b2 b3 b4 run vdd 0 capbank
+xplates a1 a2 a3 a4 b1 b2 b3 b4 pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 capbank_wiring
+xcap pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 run vdd 0 capbank
 .options klu
 .control
 set num_threads=1
@@ -383,23 +385,33 @@ wrdata swaps.txt {swap_saves}
     return gates, found[:, :2], found[:, 2]
 
 
+def capbank_wiring():
+    include = ROOT / "build/layout/capbank_wiring.spice"
+    if not include.exists():
+        raise BlockError(f"{include} is missing; make layout writes it")
+    return include
+
+
 def wiring_ohm(folder, header):
-    """Drawn wiring in a path's loop at the corner: rf trunk, ground return and both plates' wiring."""
+    """Drawn wiring in a path's loop at the corner: rf trunk, ground return and both plates' wiring,
+    in the bridge and in capbank."""
     include = ROOT / "build/layout/bridge_wiring.spice"
     if not include.exists():
         raise BlockError(f"{include} is missing; make layout writes it")
     deck = f"""olesift model: wiring
 {header_lines(header)}
 .include {include}
+.include {capbank_wiring()}
 itrunk 0 rf 1
 vtrunk rf_b 0 0
 iground 0 vss_b 1
 vground vss 0 0
 ia 0 ba1 1
-va ca1 0 0
+va pa1 0 0
 ib 0 bb1 1
-vb cb1 0 0
+vb pb1 0 0
 xwire rf rf_b vss vss_b ba1 ba2 ba3 ba4 bb1 bb2 bb3 bb4 ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 bridge_wiring
+xplates ca1 ca2 ca3 ca4 cb1 cb2 cb3 cb4 pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 capbank_wiring
 .control
 op
 let total = v(rf) + v(vss_b) + v(ba1) + v(bb1)

@@ -340,3 +340,33 @@ Three ways to cut the whole-circuit runs further were tried in hand runs of `sig
 | truncation tolerance 14 (default 7) | orthogonal at tt 12.691 to 12.749 dB | 20% of the transient time in a slice |
 
 The 50 ps limit alone stays inside 0.05 dB, but it would raise the worst corner's CW rejection, the figure with the least margin, by 0.048 dB for under a tenth of the time, so the 25 ps limit is kept.
+
+## The first plate make after a wake
+
+After a wake the first ph1 followed run by 0.74 ns while the bridge's driver rail and plate gates needed 1.1 to 1.5 ns, so each path's first RF switch turn-on came 217 to 309 ps before its plate was made (bridge_rf on the extraction). Two more latches in clockgen, one on each clock phase, now hold the clock gate one more ckp period after run, and the first ph1 follows run by about 1.9 ns. The divider is still released while its clock is stopped, and in power-down every latch of the chain is transparent, so run still falls within a gate delay of en. bridge_rf's phases start 1.89 ns after run to match. Hand runs of `signoff sim` at tt with the schematic clockgen then read a wake make margin of +529 ps in bridge_rf and +423 ps in the rf bench's second wake, with the wake at 97.6 ns (96.5 ns before) and CW rejection at 12.77 dB (12.75 dB before). The orthogonal bench's least make margin at tt went from 12 ps to 685 ps.
+
+## The capbank reset loop
+
+A path discharges through both reset switches in series, which gave a time constant of 25.5 ns at tt and 35.1 ns at ss_hot in benches/blocks/capbank_tb.sp with 24 µm switches, and a 100 ns sleep left several percent of the voltage. The switches are now 40 µm each (four 10 µm fingers), which gives 16.5 ns at tt and 22.5 ns at ss_hot, and a path is reset within 1% after 68 ns at tt and 94 ns at ss_hot, inside the 100 ns sleep of the wake-up row. The reset inverter's NMOS was widened to 2 µm, so that the 0.55 pF of switch gates is released within 1 ns of run.
+
+## Power in place
+
+The orthogonal bench now reads each block's supply through a 0 V source in the top netlist. At tt with code B clockgen draws 1.383 mW, the sequencer 0.223 mW and the bridge 5.802 mW of 7.407 mW, while clockgen's block bench reads 0.77 mW. The block bench loads each phase with 25 fF, but in place each phase carries the 20 fF line estimate, about 88 fF of the bridge's own extracted wiring and 16 to 20 µm of gate, about 135 fF in all. Charging it at fLO takes about 0.6 mW, which is spent in clockgen's supply on the bridge's behalf. The architecture's 0.8 mW line for clockgen therefore cannot be met by clockgen's own sizing; it would need shorter phase wiring inside the bridge or a phase buffer in each path, which moves the same power into the bridge's line.
+
+## Skew between paths at the RF gates
+
+The orthogonal bench's skew (each path's mean RF gate rise at VDD/2 against its quarter-cycle slot) reads 8.1 ps at tt on the schematic clockgen, against the budget's 5 ps. bridge_rf, whose phases come from ideal sources, reads 0.6 ps, so the bridge itself is symmetric. In place ph2 and ph3 carry 19.6 µm of gate in the bridge against 15.8 µm on ph1 and ph4, because they also clock the retime flops, and every phase edge into its 135 fF is about five times slower than into the block bench's 25 fF, so small differences in load show as skew. The per-path offsets at tt are -5.2, +3.0, -2.5 and -0.5 ps.
+
+## Drawing capbank
+
+Each path is an array of 20 by 11 units (616 by 338 µm), and the four arrays are mirrored about both of the bridge's axes with their plate pins facing the bridge, so every plate wire to the bridge is 25.2 µm long. The b plate enters on metal5 and goes down through via4 and via3 arrays into a metal3, metal4 and metal5 spine along the array's inner edge, and the a plate crosses that spine on metal5 into the metal4 and metal5 over the units. layout/capbank.py writes each plate's resistance into build/layout/capbank_wiring.spice: 0.088 Ω for a and 0.112 Ω for b at tt, and 0.123 and 0.157 Ω at ss_hot, inside the 0.15 and 0.2 Ω of the core budget. These failures were found while drawing it:
+
+- The first drawing left 1.0 µm between the a and b metal5 against the 1.6 µm rule. The space is now a named constant.
+- The reset inverter was placed at minus half its width, off the 5 nm grid, which made a via2 of 0.195 µm. Its placement is snapped.
+- A vss crossing in metal1 overlapped the flipped inverter's output column and shorted set to vss in LVS. The crossing was moved.
+- The reset switches were first two devices with single drain vias, about 8 Ω in the reset loop. Each path's pair now shares one diffusion, with via arrays on the drains.
+- The set line first ran the full height of every quadrant, and its dead ends loaded set by 0.145 pF. It now runs only as far as the lower switches (0.089 pF).
+
+Two effects of the extraction are known and not corrected. Magic counts the metal4 over metal3 inside every MIM unit as 17.8 pF of wiring capacitance from a to b per path, so every extracted run sees each path about 4% high (466.7 against 448.8 pF at ss_hot). The extraction also carries 2.85 pF from each b plate to the substrate, so the estimated 2.5 pF bottom-plate capacitors of circuits/olesift.spice were removed, while bridge_rf, whose capbank is the schematic, keeps them.
+
+With signoff's corner models the reset loop's time constant is 16.5 ns at tt and 25.0 ns at ss_hot on the schematic (benches/blocks/capbank_tb.sp read 22.5 ns at ss_hot, since its plain ss section keeps the typical MIM value), and 18.0 and 27.0 ns on the extraction. The drawn switch wiring, about 2.4 Ω at tt and 3.5 Ω at ss_hot by hand, is not in the extraction and brings the estimate to about 19 and 28.5 ns. The loop therefore meets 20 ns at tt but not the budget's 25 ns at ss_hot, and the datasheet gives the least sleep that resets a path within 1% at each corner.
