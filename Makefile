@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/olesift.toml
 
-.PHONY: all sequencer layout extraction layout-plot capbank-plot rf-plot testmode-plot bridge-mismatch tables test rf model records records-plot wake-window logic flow check signoff clean
+.PHONY: all sequencer layout extraction layout-plot capbank-plot clockgen-plot rf-plot testmode-plot bridge-mismatch tables test rf model records records-plot wake-window logic flow check signoff clean
 
 all: sequencer layout
 
@@ -12,8 +12,9 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv rtl/synth.tcl rtl/netlist.py
 	TMPDIR=/tmp yosys -q -c rtl/synth.tcl
 	$(PYTHON) rtl/netlist.py build/sequencer/sequencer.json $@
 
-# drawn bridge and capbank with their wiring includes, then the bridge's extraction with the fingers merged
-layout: build/layout/bridge_wiring.spice build/layout/capbank_wiring.spice
+# drawn bridge, capbank and clockgen with the wiring includes of the first two, then the bridge's extraction
+# with the fingers merged
+layout: build/layout/bridge_wiring.spice build/layout/capbank_wiring.spice build/layout/clockgen.gds
 
 extraction: build/layout/bridge_extracted.spice
 
@@ -22,6 +23,9 @@ build/layout/bridge.gds build/layout/bridge_wiring.spice: layout/bridge.py
 
 build/layout/capbank.gds build/layout/capbank_wiring.spice: layout/capbank.py layout/draw.py
 	$(PYTHON) layout/capbank.py
+
+build/layout/clockgen.gds: layout/clockgen.py layout/draw.py circuits/clockgen.spice
+	$(PYTHON) layout/clockgen.py
 
 build/layout/bridge_extracted.spice: build/layout/bridge.gds layout/merge_fingers.py layout/magic_netlist.toml circuits/bridge.spice
 	$(SIGNOFF) extract layout/magic_netlist.toml bridge --to build/layout/magic
@@ -37,6 +41,10 @@ capbank-plot: doc/capbank_layout.png
 doc/capbank_layout.png: build/layout/capbank.gds layout/plot.py
 	$$PYTHON_EXE layout/plot.py capbank
 
+clockgen-plot: doc/clockgen_layout.png
+
+doc/clockgen_layout.png: build/layout/clockgen.gds layout/plot.py
+	$$PYTHON_EXE layout/plot.py clockgen
 
 # bridge_rf at tt with six fixed-seed mismatch samples, recorded in doc/design_notes.md
 bridge-mismatch: sequencer extraction

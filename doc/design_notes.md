@@ -370,3 +370,21 @@ Each path is an array of 20 by 11 units (616 by 338 µm), and the four arrays ar
 Two effects of the extraction are known and not corrected. Magic counts the metal4 over metal3 inside every MIM unit as 17.8 pF of wiring capacitance from a to b per path, so every extracted run sees each path about 4% high (466.7 against 448.8 pF at ss_hot). The extraction also carries 2.85 pF from each b plate to the substrate, so the estimated 2.5 pF bottom-plate capacitors of circuits/olesift.spice were removed, while bridge_rf, whose capbank is the schematic, keeps them.
 
 With signoff's corner models the reset loop's time constant is 16.5 ns at tt and 25.0 ns at ss_hot on the schematic (benches/blocks/capbank_tb.sp read 22.5 ns at ss_hot, since its plain ss section keeps the typical MIM value), and 18.0 and 27.0 ns on the extraction. The drawn switch wiring, about 2.4 Ω at tt and 3.5 Ω at ss_hot by hand, is not in the extraction and brings the estimate to about 19 and 28.5 ns. The loop therefore meets 20 ns at tt but not the budget's 25 ns at ss_hot, and the datasheet gives the least sleep that resets a path within 1% at each corner.
+
+## Drawing clockgen
+
+clockgen is drawn by layout/clockgen.py as one logic row, with the phase driver cell (nand, output inverter with its tie-high stack, and the load on its internal node) placed four times in a column beside it. Its outputs leave at the right edge in the bridge's line order (ph2, ph1, ph3, ph4 from the top), 17 µm apart. The drawing is 185 by 67 µm (12,452 µm²) and carries 841 fF of wiring. These failures were found while drawing it:
+
+- The first drawing never woke. Long tracks put 50 to 60 fF on rxp and rxp_b, and the minimum receivers never reached full swing at 868 MHz. The devices of each gate are now placed from a common edge, each receiver sits between the latches it clocks, and the tracks beside rxp, rxp_b, rxn and rxn_b are kept free. The receivers are five times their first sizes, since at three times they still missed the quarter-period first pulse after en at ss_hot.
+- At their first sizes the synchronizer slipped one or two ckp periods at ss_hot, with about 10 fF on each node. The synchronizer, wake and clock-gate latches are three times their first sizes.
+- The divider miscounted at every corner with 20 to 30 fF on i, q, i_b and q_b (ph1's period was 5.78 ns instead of 2.30 ns at tt). Its latches are three times their first sizes, and the driver column moved beside the logic row with clk_n and clk_p of equal length.
+- At ss_cold the first ph1 came one ckp period late, because the drawn run_int line reached the wake latch too late. The run driver is twice its first size.
+- ph1_b's lo_hold PMOS was the only device of the phase nodes' loads at L = 0.15 µm, so one driver cell could not carry equal loads. It is at 0.18 µm like the others.
+- DRC found overlapping vias where a vdd stub met the rail's via array, metal3 spacing on the bus, and metal3 minimum area on the jog vias.
+
+clockgen_rf, the drawn clockgen driving the extracted bridge with capbank's schematic, reads 12.19, 10.42 and 12.56 dB of CW rejection at tt, ss_hot and ff_hot against bridge_rf's 12.53, 10.46 and 12.49 dB, so the locked row is met. Three of its other figures miss their budgets, and the whole circuit therefore keeps clockgen's schematic for now.
+
+- clockgen draws 2.14 mW at tt in that bench (1.91 at ss_hot, 2.45 at ff_hot). clk_n and clk_p carry 32 fF of wire each and the divider outputs 19 to 26 fF, all switched at 2fLO or fLO. The schematic in place draws 1.47 mW, and the whole circuit at 7.49 mW would pass the 8 mW power row by about 0.2 mW with the drawn clockgen.
+- The first plate make after the bench's wake comes 251 ps after the RF switch turns on at tt and 186 ps at ss_hot, while ff_hot has 256 ps to spare. The bench wakes once from its operating point, and run reaches the bridge through the drawn run buffer, while the rf bench's second wake with the schematic clockgen has 423 ps to spare at tt.
+- The skew between paths at the RF gates is 12.1 ps at tt (11.2 at ss_hot, 8.8 at ff_hot), and 9.9 ps already at clockgen's outputs. ph2 and ph4, which come from clk_p, arrive 7 to 10 ps after ph1 and ph3, while lumped 25 to 60 fF loads on the same extraction give about 4 ps. The cause has not been found.
+- At ss_cold, which clockgen_rf does not run, a hand run with the drawn clockgen showed an irregular first cycle after a wake (the first ph2 0.82 ns after ph1 and the first ph3 one LO period late), which the schematic does not show.
