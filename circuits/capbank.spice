@@ -5,7 +5,7 @@
 .subckt capbank_path a b set vss
 xc a b sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=220
 * reset to vss while run is low: 40 um each, so that both in series with 400 pF give tau 16.5 ns at tt
-* and 22.5 ns at ss_hot (benches/blocks/capbank_tb.sp), inside the 20 and 25 ns of the reset loop
+* and 25 ns at ss_hot with the corner's high mim value
 xra a set vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=43.5 ps=43.5
 xrb b set vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=43.5 ps=43.5
 .ends capbank_path

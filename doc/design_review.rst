@@ -146,7 +146,7 @@ The architecture was reviewed before design work by reviewers who had only the s
      - After a wake the first plate make came 217 to 309 ps after the path's first RF switch turn-on, since ph1 followed run by 0.74 ns while the driver rail and plate gates needed 1.1 to 1.5 ns.
      - serious
      - Two more latches in clockgen hold the clock gate one more ckp period after run, so the first ph1 follows run by about 1.9 ns.
-     - rf (wake_make_margin_ps in the second wake at every corner), bridge_rf and clockgen_rf.
+     - rf (wake_make_margin_ps in the second wake at every corner) and bridge_rf. clockgen_rf prints the same figure for the drawn clockgen, which is still negative at tt and ss_hot (signoff/pending).
    * - R28
      - Adjacent RF gates overlapped above 0.5 V by 19.5 to 26.6 ps in the whole circuit, against the plan's 10 ps, and no document said so.
      - budget
@@ -180,8 +180,8 @@ The architecture was reviewed before design work by reviewers who had only the s
    * - R34
      - The capbank reset loop, both reset switches in series with 400 pF, gave 24 ns at tt and 33 ns at ss_hot, so a 100 ns sleep left 4.8% of the voltage at ss_hot.
      - minor
-     - The reset switches are 40 um each, which gives 16.5 ns at tt and 22.5 ns at ss_hot.
-     - benches/blocks/capbank_tb.sp (tau_ns, reset_1pct_ns) and the rf bench's two wakes.
+     - The reset switches are 40 um each. With signoff's corner models the loop gives 16.5 ns at tt and 25.0 ns at ss_hot on the schematic and 18.0 and 27.0 ns on capbank's extraction, about 19 and 28.5 ns with the drawn switch wiring, and the datasheet gives the least sleep that resets a path within 1% (88 ns at tt, 131 ns at ss_hot).
+     - benches/blocks/capbank_tb.sp (tau_ns, reset_1pct_ns), hand runs on the extraction, and the rf bench's two wakes.
    * - R35
      - A one-port Touchstone file holds only at its own terminations: taken at 25 ohm it predicts 3.0 dB of in-band loss where the filter gives 1.7 dB.
      - minor
@@ -195,5 +195,5 @@ The architecture was reviewed before design work by reviewers who had only the s
    * - R37
      - In place in the whole circuit at tt clockgen draws 1.38 mW, the sequencer 0.22 mW and the bridge 5.80 mW, while the datasheet's split came from block runs (0.77 and 0.10 mW).
      - budget
-     - The orthogonal bench measures each block's power in place through a 0 V source in its supply, and the datasheet's split uses it.
+     - The orthogonal bench measures each block's power in place through a 0 V source in its supply, and the datasheet's split uses it. The 0.8 mW line cannot be met by clockgen's sizing, since about 0.6 mW of it charges the bridge's phase inputs and wiring, and the drawn clockgen draws more (signoff/pending).
      - orthogonal (power_clockgen_mw, power_sequencer_mw, power_bridge_mw, power_capbank_mw, power_test_mw at every corner).

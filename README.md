@@ -48,10 +48,12 @@ Run the rf bench at the typical corner, which prints the insertion loss, CW reje
 
     make rf
 
-Draw the bridge, write its wiring include and merge the fingers of its extraction (build/layout/), or draw the layout plot in doc/ (needs `$PYTHON_EXE` with the klayout module):
+Draw the bridge, capbank and clockgen, write the wiring includes of the bridge and capbank and merge the fingers of the bridge's extraction (build/layout/), or draw the layout plots in doc/ (need `$PYTHON_EXE` with the klayout module):
 
     make layout
     make layout-plot
+    make capbank-plot
+    make clockgen-plot
 
 Run bridge_rf on the drawn bridge at tt with six fixed-seed mismatch samples, a run recorded in doc/design_notes.md rather than a CI row:
 
@@ -74,9 +76,13 @@ Draw the per-chip amplitude at rf through the two wakes and the CW run of the la
     make rf-plot
     make testmode-plot
 
-Run the project's tests and then every sign-off configuration in signoff/, as CI does:
+Run the project's tests and then every sign-off configuration in signoff/, as CI does. The whole circuit (signoff/olesift.toml) runs on six cores while the block configurations (bridge, capbank and clockgen) run one after another on three, and the whole circuit's report is printed last:
 
     make check
+
+Run the capbank reset loop's block deck by hand at tt, which prints the time constant of one path through both reset switches and the time to reset it within 1%:
+
+    cd benches/blocks && ngspice -b capbank_tb.sp
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Yosys, Magic, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout and the SKY130 PDK under `$PDK_ROOT`, and Python with numpy, pytest and gdstk, which `.ci/run` installs. The model needs numpy alone, so scipy and scikit-rf are not used, and the plot targets need matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -101,12 +107,12 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | rtl/ | sequencer.sv, its Yosys script and the writer of its SPICE netlist |
 | flow/ | the stock OpenROAD flow's design configuration, constraints and script for the sequencer |
 | model/ | the state model of the four paths, its block runs and the code vectors |
-| layout/ | bridge.py, which draws the bridge and writes its drawn wiring resistance, the finger merger of its extraction, and the layout plot |
+| layout/ | draw.py, the drawing primitives that the layout scripts share; bridge.py, capbank.py and clockgen.py, which draw the blocks, the first two also writing their drawn wiring resistance; the finger merger of the bridge's extraction, and the layout plot |
 | benches/ | the ngspice benches, the rf command bench and the RF measurement (rfmeasure.py), the logic and flow command benches |
-| benches/blocks/ | block decks for clockgen and testbuf |
+| benches/blocks/ | block decks for clockgen, capbank's reset loop and testbuf |
 | benches/logic/ | the sequencer's self-checking Icarus testbench |
 | sizing/ | device_tables.py and the gm/ID, switch and inverter tables it writes |
-| signoff/ | the two sign-off configurations, their locked limits and the list of open items |
+| signoff/ | the sign-off configurations (the whole circuit, and the bridge, capbank and clockgen alone), their locked limits and the list of open items |
 | doc/ | the datasheet, design notes, the design review table and the layout plot |
 | tests/ | unit tests of the measurement and layout code, and the planted faults |
 

@@ -76,18 +76,20 @@ Every bridge flop is forced to 1 while run is low, which is the sequencer's rese
 
 ## Wake-up
 
-While en is low, ckp and ckn are blocked at the input receiver, run is low, every bridge switch is off with its gate held at vss, the driver header is off, capbank holds both plates of every path at vss, and testbuf is off. When en rises, run rises two clock periods later, the divider starts through a glitch-free clock gate, and the first ph1 comes a fixed number of ckp periods after the ckp edge that samples en. The sequencer leaves reset in the same step, and the capacitors charge with a time constant of about 48 ns. A sleep of at least 100 ns resets the capacitors fully.
+While en is low, ckp and ckn are blocked at the input receiver, run is low, every bridge switch is off with its gate held at vss, the driver header is off, capbank holds both plates of every path at vss, and testbuf is off. When en rises, run rises two clock periods later, the divider starts through a glitch-free clock gate one ckp period after run, and the first ph1 comes three ckp periods after the ckp edge that samples en. The extra period lets the bridge's driver rail and every path's plate switch come up before the path's first RF switch turns on. The sequencer leaves reset with run, and the capacitors charge with a time constant of about 48 ns.
+
+While en is low both reset switches of each path discharge its capacitor in series. On the schematic the time constant is 16.5 ns at tt and 25.0 ns at ss_hot with signoff's corner models, and on capbank's extraction 18.0 and 27.0 ns. With the drawn switch wiring, which the capacitance-only extraction leaves out, it is estimated at 19 ns at tt and 28.5 ns at ss_hot. A sleep must therefore last at least 88 ns at tt and 131 ns at ss_hot to reset every path within 1%. The rf bench's sleep of 100 ns leaves about 3% of the voltage at ss_hot, which its wake figure includes.
 
 en is sampled on a falling edge of ckp. An en edge that arrives too close ahead of that fall is taken by the next one, and the first ph1, with every edge after it, then comes one ckp period later. The table gives the en offset at which this happens, counted from the rising ckp edge before it with both sources at half swing. It comes from `make wake-window`, which runs the schematic of clockgen alone at each corner with 25 fF on each phase, 20 fF on lo_clk and 150 fF on run, ckp and ckn at 867.84 MHz, and ckp, ckn and en from 50 Ω with 50 ps edges. The offset is bisected to 0.56 ps. Outside a band narrower than that, the first ph1 lies within 10 ps of one of its two slots, so in silicon the width of the window is set by the jitter of en against ckp rather than by clockgen.
 
 | corner | en offset after the ckp rise (ps) | ahead of the ckp fall (ps) | window width (ps) | first ph1 after the ckp rise, en earlier (ckp periods) |
 |---|---|---|---|---|
-| tt | 489.2 | 86.9 | below 0.6 | 2.65 |
-| ss_cold | 465.0 | 111.1 | below 0.6 | 2.69 |
-| ss_hot | 449.8 | 126.3 | below 0.6 | 2.70 |
-| ff_hot | 502.7 | 73.4 | below 0.6 | 2.63 |
+| tt | 506.1 | 70.0 | below 0.6 | 3.66 |
+| ss_cold | 489.8 | 86.4 | below 0.6 | 3.70 |
+| ss_hot | 483.0 | 93.1 | below 0.6 | 3.71 |
+| ff_hot | 507.2 | 68.9 | below 0.6 | 3.64 |
 
-An en edge placed a quarter of a ckp period after a rising edge, as in the rf bench, clears the window by at least 186 ps (ss_hot).
+An en edge placed a quarter of a ckp period after a rising edge, as in the rf bench, clears the window by at least 195 ps (ss_hot).
 
 A late sample costs no timing inside the filter. The sequencer runs from lo_clk and leaves reset with run, so the code timing above moves as a whole by one ckp period, which is half an LO cycle. It does cost alignment with the received chips. Each new chip then starts on the rise of ph3 half an LO cycle (1.15 ns at 433.92 MHz, an eighth of a chip) after the signal's own chip edge, and across every sign change of the code the paths integrate that half cycle with the wrong sign. The half-cycle shift of the phases costs nothing by itself, since each path then takes the place of the path two phases on with the carrier's sign reversed, so CW sees the same filter. Counted around the period, code A changes sign 8 times and codes B and C 12 times, and the loss rises in about that proportion. The model at tt gives the figures below with the phases and the code half an LO cycle late (`make records`, model from block runs with the extracted bridge).
 
@@ -107,7 +109,7 @@ Tester procedure:
 
 1. Apply vdd, hold en low, and drive ckp and ckn with a complementary 20 MHz clock (the LO then runs at 10 MHz and each phase lasts 25 ns).
 2. Drive rf with 200 mV DC behind 50 Ω, and set test_en high and code_sel to any value.
-3. Raise en. The first ph1 follows about 113 ns (2.25 clock periods) later.
+3. Raise en. The first ph1 follows about 163 ns (3.25 clock periods) later.
 4. Set path_sel to 0 and wait at least 900 ns, since the plates charge with a time constant near 100 ns.
 5. Read tout as its average over one LO cycle (100 ns), because each plate ripples by about 12 mV with its own phase. The reading must lie within 15 mV of 200 mV.
 6. Set path_sel to 1, 2 and 3 in turn, wait at least 175 ns after each change for testbuf to settle, and read tout the same way.
@@ -123,6 +125,19 @@ The plot gives every reading of the 24 testmode runs in the same CI run against 
 The bridge is drawn by layout/bridge.py (`make layout`, plotted by `make layout-plot`). One path cell (its rf and plate switches, their drivers and keepers, and its code flop) is placed four times and mirrored about the rf trunk, so that every path sees the same wiring from rf, from its phase and to its plates. The four phase lines in the centre band are equal in length and layer, and the set inverter and both retime flops sit under them. The header and the 40 pF rail capacitor of each path sit beside its drivers. The flops are drawn from the kit's rules, so the bridge contains no kit cell. The drawn bridge has zero DRC errors in the kit's KLayout deck and in Magic, matches its schematic in LVS, and is extracted for capacitance with the fingers merged. Its drawn rf trunk, straps, vias, ground return and plate wiring come to 0.284 Ω and 0.306 Ω at typical, and are simulated as the kit's metal and via resistors.
 
 ![bridge layout](bridge_layout.png)
+
+capbank is drawn by layout/capbank.py (`make capbank-plot`). Each path is an array of 20 by 11 units of cap_mim_m3_1 (30 by 30 µm, 616 by 338 µm in all), with its metal3 bottom plate on b. The four arrays are mirrored about both of the bridge's axes with their plate pins facing the bridge, so every plate wire from the bridge is 25.2 µm long, and the 192 µm column between them is left for the bridge and clockgen. Both reset switches of a path share one diffusion next to its plate pins. The drawing covers 1,481 by 693 µm (1.026 mm²), of which the capacitors take 0.792 mm². The script computes each plate's resistance from its entry vias, straps and the spreading in its plate metal on the kit's metal and via models, and the whole circuit, capbank_rf and the model simulate it as the kit's resistors.
+
+| capbank plate | tt (Ω) | ss_hot (Ω) | budget, tt and worst (Ω) |
+|---|---|---|---|
+| a, top plate | 0.088 | 0.123 | 0.15 and 0.2 |
+| b, bottom plate | 0.112 | 0.157 | 0.15 and 0.2 |
+
+![capbank layout](capbank_layout.png)
+
+clockgen is drawn by layout/clockgen.py (`make clockgen-plot`) as one logic row with the phase driver cell placed four times beside it, so that the four phases see the same driver, load and output wiring and differ only by the divider's I and Q. Its outputs leave in the bridge's line order. The drawing is 185 by 67 µm (12,452 µm²). Both capbank and clockgen have zero DRC errors in the kit's KLayout deck and in Magic and match their schematics in LVS. The whole circuit simulates capbank from its extraction, and clockgen still from its schematic (see Open items).
+
+![clockgen layout](clockgen_layout.png)
 
 ## Long records
 

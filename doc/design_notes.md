@@ -347,7 +347,7 @@ After a wake the first ph1 followed run by 0.74 ns while the bridge's driver rai
 
 ## The capbank reset loop
 
-A path discharges through both reset switches in series, which gave a time constant of 25.5 ns at tt and 35.1 ns at ss_hot in benches/blocks/capbank_tb.sp with 24 µm switches, and a 100 ns sleep left several percent of the voltage. The switches are now 40 µm each (four 10 µm fingers), which gives 16.5 ns at tt and 22.5 ns at ss_hot, and a path is reset within 1% after 68 ns at tt and 94 ns at ss_hot, inside the 100 ns sleep of the wake-up row. The reset inverter's NMOS was widened to 2 µm, so that the 0.55 pF of switch gates is released within 1 ns of run.
+A path discharges through both reset switches in series, which gave a time constant of 25.5 ns at tt and 35.1 ns at ss_hot in benches/blocks/capbank_tb.sp with 24 µm switches, and a 100 ns sleep left several percent of the voltage. The switches are now 40 µm each (four 10 µm fingers), which gives 16.5 ns at tt, and a path is reset within 1% after 68 ns. The same deck read 22.5 ns at ss_hot, but its plain ss section keeps the typical MIM value, and the section on drawing capbank below gives the corner's own figures. The reset inverter's NMOS was widened to 2 µm, so that the 0.55 pF of switch gates is released within 1 ns of run.
 
 ## Power in place
 
