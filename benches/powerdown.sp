@@ -34,7 +34,8 @@ rtester tout 0 1meg
 
 xdut rf ckp ckn en code_sel0 code_sel1 test_en path_sel0 path_sel1 tout vdd 0 olesift
 
-.options klu
+* the same pivot threshold as the rf benches, since the default stalls the transient on the run buffer at ff_hot
+.options klu pivrel=0.1
 * a transient window still holds the charge of the switched driver rail, so the settled dc point is taken too
 .control
 set num_threads=1

@@ -135,7 +135,7 @@ capbank is drawn by layout/capbank.py (`make capbank-plot`). Each path is an arr
 
 ![capbank layout](capbank_layout.png)
 
-clockgen is drawn by layout/clockgen.py (`make clockgen-plot`) as one logic row with the phase driver cell placed four times beside it, so that the four phases see the same driver, load and output wiring and differ only by the divider's I and Q. Its outputs leave in the bridge's line order. The drawing is 185 by 67 µm (12,452 µm²). Both capbank and clockgen have zero DRC errors in the kit's KLayout deck and in Magic and match their schematics in LVS. The whole circuit simulates capbank from its extraction, and clockgen still from its schematic (see Open items).
+clockgen is drawn by layout/clockgen.py (`make clockgen-plot`) as one logic row with the phase driver cell placed four times beside it, so that the four phases see the same driver, load and output wiring and differ only by the divider's I and Q. Its outputs leave in the bridge's line order. The drawing is 187 by 67 µm (12,607 µm²). Both capbank and clockgen have zero DRC errors in the kit's KLayout deck and in Magic and match their schematics in LVS. The whole circuit simulates capbank from its extraction, and clockgen still from its schematic (see Open items).
 
 ![clockgen layout](clockgen_layout.png)
 

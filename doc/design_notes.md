@@ -373,7 +373,7 @@ With signoff's corner models the reset loop's time constant is 16.5 ns at tt and
 
 ## Drawing clockgen
 
-clockgen is drawn by layout/clockgen.py as one logic row, with the phase driver cell (nand, output inverter with its tie-high stack, and the load on its internal node) placed four times in a column beside it. Its outputs leave at the right edge in the bridge's line order (ph2, ph1, ph3, ph4 from the top), 17 µm apart. The drawing is 185 by 67 µm (12,452 µm²) and carries 841 fF of wiring. These failures were found while drawing it:
+clockgen is drawn by layout/clockgen.py as one logic row, with the phase driver cell (nand, output inverter with its tie-high stack, and the load on its internal node) placed four times in a column beside it. Its outputs leave at the right edge in the bridge's line order (ph2, ph1, ph3, ph4 from the top), 17 µm apart. The drawing is 187 by 67 µm (12,607 µm²). These failures were found while drawing it:
 
 - The first drawing never woke. Long tracks put 50 to 60 fF on rxp and rxp_b, and the minimum receivers never reached full swing at 868 MHz. The devices of each gate are now placed from a common edge, each receiver sits between the latches it clocks, and the tracks beside rxp, rxp_b, rxn and rxn_b are kept free. The receivers are five times their first sizes, since at three times they still missed the quarter-period first pulse after en at ss_hot.
 - At their first sizes the synchronizer slipped one or two ckp periods at ss_hot, with about 10 fF on each node. The synchronizer, wake and clock-gate latches are three times their first sizes.
@@ -388,3 +388,11 @@ clockgen_rf, the drawn clockgen driving the extracted bridge with capbank's sche
 - The first plate make after the bench's wake comes 251 ps after the RF switch turns on at tt and 186 ps at ss_hot, while ff_hot has 256 ps to spare. The bench wakes once from its operating point, and run reaches the bridge through the drawn run buffer, while the rf bench's second wake with the schematic clockgen has 423 ps to spare at tt.
 - The skew between paths at the RF gates is 12.1 ps at tt (11.2 at ss_hot, 8.8 at ff_hot), and 9.9 ps already at clockgen's outputs. ph2 and ph4, which come from clk_p, arrive 7 to 10 ps after ph1 and ph3, while lumped 25 to 60 fF loads on the same extraction give about 4 ps. The cause has not been found.
 - At ss_cold, which clockgen_rf does not run, a hand run with the drawn clockgen showed an irregular first cycle after a wake (the first ph2 0.82 ns after ph1 and the first ph3 one LO period late), which the schematic does not show.
+
+## The powerdown transient stalled at ff_hot
+
+With the resized clockgen and capbank's extraction, the powerdown deck at ff_hot stopped at 36.9 ns with a time step too small on clockgen's run buffer, and only its DC point was printed. The deck now takes the same KLU pivot threshold as the rf benches (`pivrel=0.1`), and a hand run of `signoff sim` at ff_hot then read 2.25 µA over its window and 1.60 µA at its DC point.
+
+## The drawn run buffer was late for the first ph1
+
+In clockgen_rf at tt the drawn clockgen brought run to the bridge 1.33 ns before the first ph1, against about 1.9 ns for the schematic in place, because the run pin buffer (a 1 µm inverter into a 4 µm one) drives the drawn run wiring while the clock gate takes run_int directly. The run pin buffer is three times its first size, which LVS and DRC of the regenerated layout accept.
