@@ -21,26 +21,59 @@ Each of the four paths holds one floating 400 pF capacitor between plates a and 
 
 ## Results
 
-Every whole-circuit row below simulates the drawn bridge's extraction (capacitance, fingers merged) with its drawn wiring resistance on the kit's metal and via models, the other blocks as hand-written transistor netlists with junction areas and estimated wire loads, and the sequencer synthesized onto the kit's cells and simulated from their layout with its capacitance. The worst value over the corner's runs is shown. Every figure comes from the fresh-clone CI run of 319d7f8 (`bash .ci/run`, which ended SIGNOFF PASS on both configurations), and the model figures are printed by the rf bench in the same run.
+Every whole-circuit row below simulates the drawn bridge's extraction (capacitance, fingers merged) and the drawn capbank's extraction, each with its drawn wiring resistance on the kit's metal and via models, clockgen and the other analog blocks as hand-written transistor netlists with junction areas and estimated wire loads between the blocks, and the sequencer synthesized onto the kit's cells and simulated from their layout with its capacitance. clockgen is drawn too, but its drawing is judged only in its own configuration so far (see Open items). The worst value over the corner's runs is shown. Every figure comes from the fresh-clone CI run of e48846c (`bash .ci/run`, which ended SIGNOFF PASS on all four configurations), and the model figures are printed by the rf bench in the same run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench and source |
 |---|---|---|---|---|---|---|
-| cw_rejection | >= 10 dB | 12.74 | 12.45 | 10.92 | 12.68 | rf, extracted bridge |
-| insertion_loss | <= 4.5 dB | 2.30 | 2.01 | 2.06 | 2.41 | rf, extracted bridge |
-| orthogonal_rejection | >= 10 dB | 12.69 | 12.53 | 10.97 | 12.50 | orthogonal, extracted bridge |
-| wake_up | <= 400 ns | 96.5 | 114.9 | 114.9 | 87.3 | rf, extracted bridge |
-| power | <= 8 mW | 7.41 |  |  |  | orthogonal (code B), extracted bridge |
-| powerdown_current | <= 5 uA |  |  |  | 2.23 | powerdown, extracted bridge |
-| test_reading, 6 samples | <= 15 mV | 4.23 | 3.90 | 4.08 | 4.98 | testmode, extracted bridge, mismatch |
+| cw_rejection | >= 10 dB | 12.65 | 12.37 | 10.75 | 12.57 | rf, extracted bridge and capbank |
+| insertion_loss | <= 4.5 dB | 2.26 | 2.03 | 2.02 | 2.40 | rf, extracted bridge and capbank |
+| orthogonal_rejection | >= 10 dB | 12.59 | 12.43 | 10.77 | 12.40 | orthogonal, extracted bridge and capbank |
+| wake_up | <= 400 ns | 97.6 | 116.1 | 116.1 | 88.4 | rf, extracted bridge and capbank |
+| power | <= 8 mW | 7.49 |  |  |  | orthogonal (code B), extracted bridge and capbank |
+| powerdown_current | <= 5 uA |  |  |  | 2.25 | powerdown, extracted bridge and capbank |
+| test_reading, 6 samples | <= 15 mV | 3.68 | 3.40 | 3.60 | 4.39 | testmode, extracted bridge and capbank, mismatch |
 | buffer_stability | >= 50 deg | 69.5 | 73.0 | 73.8 | 65.1 | stability, testbuf |
-| bridge cw_rejection | >= 10 dB | 12.53 |  | 10.46 | 12.49 | bridge_rf (signoff/bridge.toml), extracted bridge |
-| model_agreement | <= 1.5 dB | 0.83 | 0.74 | 0.18 | 0.86 | rf, the model (13.57, 11.71, 11.10 and 13.54 dB) against the extracted bridge |
+| bridge cw_rejection | >= 10 dB | 12.55 |  | 10.47 | 12.50 | bridge_rf (signoff/bridge.toml), extracted bridge, ideal phases, capbank schematic |
+| capbank cw_rejection | >= 10 dB | 12.39 |  | 10.26 | 12.38 | capbank_rf (signoff/capbank.toml), extracted capbank and bridge, ideal phases |
+| clockgen cw_rejection | >= 10 dB | 12.20 |  | 10.43 | 12.55 | clockgen_rf (signoff/clockgen.toml), extracted clockgen and bridge, capbank schematic |
+| model_agreement | <= 1.5 dB | 0.69 | 0.83 | 0.13 | 0.86 | rf, the model (13.33, 11.55, 10.88 and 13.43 dB) against the transistors |
 | logic_bench, logic_reset | 0 | 0, 0 |  |  |  | logic, RTL in Icarus |
-| flow_setup_slack | >= 0 ns | 0.074 |  |  |  | flow, routed sequencer at ss_n40C_1v60 |
+| flow_setup_slack | >= 0 ns | 0.073 |  |  |  | flow, routed sequencer at ss_n40C_1v60 |
 | flow_hold_slack, flow_violations | >= 0 ns, 0 | 0.209, 0 |  |  |  | flow, routed sequencer |
-| noise_figure (stretch) | <= 6 dB | 1.30 | 1.00 | 1.10 | 1.42 | rf, model estimate |
+| noise_figure (stretch) | <= 6 dB | 1.27 | 0.99 | 1.08 | 1.38 | rf, model estimate |
 
-The stretch CW rejection of 15 dB is not reached at any corner. The noise figure is a model estimate from AC noise runs of a conducting path and of rfbias, since ngspice has no periodic noise analysis. signoff/pending is empty: the model carries the charge that a plate switch injects at each swap (design review R23).
+The stretch CW rejection of 15 dB is not reached at any corner. The noise figure is a model estimate from AC noise runs of a conducting path and of rfbias, since ngspice has no periodic noise analysis.
+
+### The drawn core against its budget
+
+The whole-circuit figures come from the same CI run, with clockgen's schematic. The gap, overlap and skew are read at the bridge's RF switch gates over the orthogonal bench's last code period, and the wake make margin is each path's first plate make before its first RF switch turn-on after the rf bench's second wake. The model's overlap cost is the CW rejection that removing every overlap above 0.5 V from the measured gate conductance gains. clockgen_rf's figures are those of the drawn clockgen, which the whole circuit does not use yet.
+
+| figure | budget (tt, worst) | tt | ss_cold | ss_hot | ff_hot | run and source |
+|---|---|---|---|---|---|---|
+| gap of adjacent RF gates at VDD/2 (ps) | >= 20, >= 15 | 28.9 | 42.3 | 28.6 | 21.5 | orthogonal, whole circuit |
+| overlap of adjacent RF gates above 0.5 V (ps) | <= 10, or a cost under 0.1 dB | 16.8 | 4.8 | 24.3 | 25.0 | orthogonal, whole circuit |
+| cost of the overlap (dB) | < 0.1 | 0.0005 | 0.0000 | 0.0002 | 0.0186 | rf, the model from its block runs |
+| skew between paths at the RF gates (ps) | <= 5, <= 10 | 7.5 | 12.5 | 9.2 | 5.3 | orthogonal, whole circuit |
+| first plate make after a wake, before the RF switch (ps) | >= 0 | 969 | 613 | 660 | 1080 | rf, second wake, whole circuit |
+| plate make before the RF switch in steady state (ps) | >= 100 | 686 | 344 | 359 | 877 | orthogonal, whole circuit |
+| CW rejection, whole circuit (dB) | >= 10.5 | 12.65 | 12.37 | 10.75 | 12.57 | rf, whole circuit |
+| skew, drawn clockgen (ps) | <= 5, <= 10 | 12.1 |  | 11.1 | 8.7 | clockgen_rf |
+| overlap above 0.5 V, drawn clockgen (ps) | <= 10 | -7.6 |  | 0.0 | 21.7 | clockgen_rf |
+| first plate make after a wake, drawn clockgen (ps) | >= 0 | 279 |  | -291 | 665 | clockgen_rf, first wake |
+| clockgen power, drawn clockgen (mW) | 0.8 | 2.14 |  | 1.91 | 2.45 | clockgen_rf |
+
+capbank's drawn plates come to 0.088 Ω (a) and 0.112 Ω (b) at tt and 0.123 and 0.157 Ω at ss_hot (layout/capbank.py), against 0.15 and 0.2 Ω. Its reset loop's time constant is about 19 ns at tt and 28.5 ns at ss_hot with the drawn switch wiring, against 20 and 25 ns, so the datasheet gives the least sleep that resets a path within 1%. The skew misses its budget at tt and ss_cold, and the design notes give what is known of its cause. The drawn clockgen meets its locked row, while its skew, its first wake and its power miss their budgets, and it stays out of the whole circuit until they are repaired.
+
+Power in place, by block, from the orthogonal bench (code B, last code period, a 0 V source in each block's supply):
+
+| block | tt (mW) | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| clockgen (schematic) | 1.469 | 1.282 | 1.324 | 1.680 |
+| sequencer | 0.223 | 0.195 | 0.198 | 0.257 |
+| bridge | 5.802 | 4.936 | 5.115 | 6.883 |
+| whole IP (the power row at tt) | 7.494 | 6.413 | 6.638 | 8.820 |
+
+capbank, testmux and testbuf draw no measurable power while running. The figures at the other corners are bounded by no row.
 
 ## Use
 
@@ -118,23 +151,24 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## CPU time
 
-Simulated time and wall time of each bench in the fresh-clone CI run of 319d7f8 on an 8-core machine, where `signoff run` keeps 8 runs going at once, so that each run's wall time is close to its CPU time. The rf and orthogonal benches and testmode include about 3 minutes of kit-cell extraction that signoff makes once for each configuration.
+Simulated time and wall time of each bench in the fresh-clone CI run of e48846c on an 8-core machine. `make signoff` runs the whole circuit with six runs at once beside the block configurations with three, one configuration after another, so that each run's wall time is close to its CPU time. Three hand runs of the rf bench at ss_cold, tt and ff_hot were still running during the first 20 to 25 minutes of that CI run, so its early runs (rf, orthogonal, bridge_rf) shared the machine with them, and no other simulation ran after that.
 
-| run | simulated time | wall at tt (range over corners) |
+| run | simulated time | wall, each corner |
 |---|---|---|
-| rf, with the model's block runs (51 to 64 s) | 850 ns matched with two wakes, then 300 ns CW | 2,244 s (2,088 to 2,413) |
-| orthogonal | 400 ns code B, then 300 ns each of C and A | 1,917 s (1,732 to 2,032) |
-| testmode, one sample (6 at each of 4 corners) | 2.925 µs at a 20 MHz clock | 217 to 231 s (188 to 246) |
-| powerdown, ff_hot only | 430 ns and a DC point | 577 s |
+| rf, with the model's block runs | 850 ns matched with two wakes, then 300 ns CW | 2,527 to 2,807 s |
+| orthogonal | 400 ns code B, then 300 ns each of C and A | 2,089 to 2,442 s |
+| testmode, one sample (6 at each of 4 corners) | 2.925 µs at a 20 MHz clock | 261 to 309 s |
+| powerdown, ff_hot only | 430 ns and a DC point | 766 s |
 | stability | AC and DC points | 1 to 2 s |
 | logic | 10.4 µs of RTL in Icarus | 1 s |
-| flow | the stock flow and four timing views | 145 s on 2 cores |
-| bridge_rf (signoff/bridge.toml) | 500 ns matched, then 300 ns CW | 642 s (582 to 673) |
-| `make model` at tt, by hand | the block runs, which read the kit through its .lib section, and the state model | 137 s |
-| signoff/bridge.toml, whole | DRC, LVS, extraction, bridge_rf at three corners and its fault | about 12 minutes |
-| signoff/olesift.toml, whole | every row above and three faults | 53.8 minutes |
-| whole CI run | | 68.4 minutes, 24,950 core-seconds |
+| flow | the stock flow and four timing views | 189 s on 2 cores |
+| bridge_rf (signoff/bridge.toml) | 500 ns matched, then 300 ns CW | 810 to 875 s |
+| capbank_rf (signoff/capbank.toml), and again in its fault | 500 ns matched, then 300 ns CW | 994 to 1,105 s, 953 to 1,075 s in the fault |
+| clockgen_rf (signoff/clockgen.toml) | 500 ns matched, then 300 ns CW | 1,325 to 1,439 s |
+| signoff/olesift.toml, whole, on six cores | every row above and three faults | 87 minutes (spec 4,902 s, faults 267 s) |
+| signoff/bridge.toml, on three cores | DRC, LVS, extraction, bridge_rf at three corners and its fault | checks 1,206 s |
+| signoff/capbank.toml, on three cores | DRC, LVS, extraction of the bridge and capbank's 880 units, capbank_rf at three corners and its fault | checks 2,675 s |
+| signoff/clockgen.toml, on three cores | DRC, LVS, extraction, clockgen_rf at three corners | checks 1,764 s |
+| whole CI run | | 87.6 minutes, 36,540 core-seconds |
 
-The fresh-clone CI run of 079f0a0 took 57.0 minutes and 21,220 core-seconds for the same benches. The machine was slower on the day of the run of 319d7f8: bridge_rf and powerdown, whose decks did not change, ran about 30% and 17% longer.
-
-The architecture's table counts core-seconds at the rates of the first CI run, and this machine runs the same decks about twice as slowly. The first circuit's rf deck (commit 921ae49) took 2,368 s here at tt, against 1,147 s in its own CI run, while the present rf deck took 2,013 s beside it under the same load. At the first run's rates the present circuit therefore costs about 975 core-seconds per rf corner (table 980), 791 per orthogonal corner (table 800) and 120 per testmode sample (table 120). Counted that way, with the rest of the run scaled by the rf ratio, the whole run of 079f0a0 comes to about 11,200 core-seconds and 28 minutes on 8 cores, inside the table's 12,500 core-seconds and 30 minutes, and the model's block runs to under 32 core-seconds of each rf run (limit 60). On this machine the run takes 57 to 68 minutes, so a 2-core machine of this speed would not finish inside CI's 120 minutes. doc/design_notes.md gives the pairs of runs and the solver settings that were tried and not taken, because they moved a figure by more than 0.05 dB. rf and orthogonal set `minutes` to 150 and 140, more than twice their slowest runs (67 and 69 minutes in hand runs with 10 to 20 others sharing the machine), and the other benches stay under signoff's 30 minutes by a factor of three or more.
+The fresh-clone CI run of 319d7f8, before the block configurations of capbank and clockgen, took 68.4 minutes and 24,950 core-seconds. The run grew by about 11,600 core-seconds. The checks of capbank's and clockgen's configurations take about 4,400 s, and the whole-circuit runs are about 20% slower per run than in that CI run, partly from the shared start and partly from capbank's extraction. The block rows stay at 800 ns a corner with one extraction of each cell per configuration (design review R32), and no block run is longer than rf's. On 8 cores the run fits CI's 120 minutes with about 30 minutes to spare, but a 2-core machine of this speed would not finish. At the first CI run's rates (this machine is about twice as slow, see doc/design_notes.md) the whole run comes to about 17,400 core-seconds, over the architecture's 12,500. rf, orthogonal, bridge_rf, capbank_rf and clockgen_rf set `minutes` to at least twice their slowest runs in this CI run (capbank_rf and clockgen_rf were raised to 40 and 50 minutes after it).

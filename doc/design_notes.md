@@ -351,11 +351,11 @@ A path discharges through both reset switches in series, which gave a time const
 
 ## Power in place
 
-The orthogonal bench now reads each block's supply through a 0 V source in the top netlist. At tt with code B clockgen draws 1.383 mW, the sequencer 0.223 mW and the bridge 5.802 mW of 7.407 mW, while clockgen's block bench reads 0.77 mW. The block bench loads each phase with 25 fF, but in place each phase carries the 20 fF line estimate, about 88 fF of the bridge's own extracted wiring and 16 to 20 µm of gate, about 135 fF in all. Charging it at fLO takes about 0.6 mW, which is spent in clockgen's supply on the bridge's behalf. The architecture's 0.8 mW line for clockgen therefore cannot be met by clockgen's own sizing; it would need shorter phase wiring inside the bridge or a phase buffer in each path, which moves the same power into the bridge's line.
+The orthogonal bench now reads each block's supply through a 0 V source in the top netlist. At tt with code B clockgen draws 1.383 mW, the sequencer 0.223 mW and the bridge 5.802 mW of 7.407 mW, while clockgen's block bench reads 0.77 mW. The block bench loads each phase with 25 fF, but in place each phase carries the 20 fF line estimate, about 88 fF of the bridge's own extracted wiring and 16 to 20 µm of gate, about 135 fF in all. Charging it at fLO takes about 0.6 mW, which is spent in clockgen's supply on the bridge's behalf. The architecture's 0.8 mW line for clockgen therefore cannot be met by clockgen's own sizing. It would need shorter phase wiring inside the bridge or a phase buffer in each path, which moves the same power into the bridge's line. With the synchronizer, latches, divider and receivers sized for the drawn wiring, the schematic clockgen draws 1.469 mW in place at tt (fresh-clone CI run of e48846c), and the whole IP 7.494 mW.
 
 ## Skew between paths at the RF gates
 
-The orthogonal bench's skew (each path's mean RF gate rise at VDD/2 against its quarter-cycle slot) reads 8.1 ps at tt on the schematic clockgen, against the budget's 5 ps. bridge_rf, whose phases come from ideal sources, reads 0.6 ps, so the bridge itself is symmetric. In place ph2 and ph3 carry 19.6 µm of gate in the bridge against 15.8 µm on ph1 and ph4, because they also clock the retime flops, and every phase edge into its 135 fF is about five times slower than into the block bench's 25 fF, so small differences in load show as skew. The per-path offsets at tt are -5.2, +3.0, -2.5 and -0.5 ps.
+The orthogonal bench's skew (each path's mean RF gate rise at VDD/2 against its quarter-cycle slot) reads 8.1 ps at tt on the schematic clockgen, against the budget's 5 ps. bridge_rf, whose phases come from ideal sources, reads 0.6 ps, so the bridge itself is symmetric. In place ph2 and ph3 carry 19.6 µm of gate in the bridge against 15.8 µm on ph1 and ph4, because they also clock the retime flops, and every phase edge into its 135 fF is about five times slower than into the block bench's 25 fF, so small differences in load show as skew. The per-path offsets at tt are -5.2, +3.0, -2.5 and -0.5 ps. The model's gate run, clockgen's schematic straight on the extracted bridge, shows the same pattern at clockgen's outputs: ph2 and ph3 come 3.7 to 3.8 ps late for their extra gate load, and the two phases from clk_p come about 4 ps after those from clk_n although clk_p and clk_n themselves rise within 0.3 ps. A hand run of that deck with 7 fF on ph1 and ph4, about the gate load of a retime flop's clock, brought the spread at clockgen's outputs from 7.1 to 3.8 ps, which shows that dummy loads on ph1 and ph4 would take the load part out. It was not built in this step, because clockgen's drawing was in progress. In the CI run the skew is also over its 10 ps budget at ss_cold (see the README).
 
 ## Drawing capbank
 
@@ -382,11 +382,11 @@ clockgen is drawn by layout/clockgen.py as one logic row, with the phase driver 
 - ph1_b's lo_hold PMOS was the only device of the phase nodes' loads at L = 0.15 µm, so one driver cell could not carry equal loads. It is at 0.18 µm like the others.
 - DRC found overlapping vias where a vdd stub met the rail's via array, metal3 spacing on the bus, and metal3 minimum area on the jog vias.
 
-clockgen_rf, the drawn clockgen driving the extracted bridge with capbank's schematic, reads 12.19, 10.42 and 12.56 dB of CW rejection at tt, ss_hot and ff_hot against bridge_rf's 12.53, 10.46 and 12.49 dB, so the locked row is met. Three of its other figures miss their budgets, and the whole circuit therefore keeps clockgen's schematic for now.
+clockgen_rf, the drawn clockgen driving the extracted bridge with capbank's schematic, reads 12.20, 10.43 and 12.55 dB of CW rejection at tt, ss_hot and ff_hot in the fresh-clone CI run of e48846c, against bridge_rf's 12.55, 10.47 and 12.50 dB, so the locked row is met. Three of its other figures miss their budgets, and the whole circuit therefore keeps clockgen's schematic for now.
 
 - clockgen draws 2.14 mW at tt in that bench (1.91 at ss_hot, 2.45 at ff_hot). clk_n and clk_p carry 32 fF of wire each and the divider outputs 19 to 26 fF, all switched at 2fLO or fLO. The schematic in place draws 1.47 mW, and the whole circuit at 7.49 mW would pass the 8 mW power row by about 0.2 mW with the drawn clockgen.
-- The first plate make after the bench's wake comes 251 ps after the RF switch turns on at tt and 186 ps at ss_hot, while ff_hot has 256 ps to spare. The bench wakes once from its operating point, and run reaches the bridge through the drawn run buffer, while the rf bench's second wake with the schematic clockgen has 423 ps to spare at tt.
-- The skew between paths at the RF gates is 12.1 ps at tt (11.2 at ss_hot, 8.8 at ff_hot), and 9.9 ps already at clockgen's outputs. ph2 and ph4, which come from clk_p, arrive 7 to 10 ps after ph1 and ph3, while lumped 25 to 60 fF loads on the same extraction give about 4 ps. The cause has not been found.
+- With the first run buffer, the first plate make after the bench's wake came 251 ps after the RF switch turned on at tt and 186 ps at ss_hot, while ff_hot had 256 ps to spare (a later section gives the run buffer's repair and its figures). The bench wakes once from its operating point, and run reaches the bridge through the drawn run buffer, while the rf bench's second wake with the schematic clockgen has 423 ps to spare at tt.
+- The skew between paths at the RF gates is 12.1 ps at tt (11.1 at ss_hot, 8.7 at ff_hot), and about 10 ps already at clockgen's outputs. ph2 and ph4, which come from clk_p, arrive 7 to 10 ps after ph1 and ph3, while lumped 25 to 60 fF loads on the same extraction give about 4 ps. The cause has not been found.
 - At ss_cold, which clockgen_rf does not run, a hand run with the drawn clockgen showed an irregular first cycle after a wake (the first ph2 0.82 ns after ph1 and the first ph3 one LO period late), which the schematic does not show.
 
 ## The powerdown transient stalled at ff_hot
@@ -395,4 +395,4 @@ With the resized clockgen and capbank's extraction, the powerdown deck at ff_hot
 
 ## The drawn run buffer was late for the first ph1
 
-In clockgen_rf at tt the drawn clockgen brought run to the bridge 1.33 ns before the first ph1, against about 1.9 ns for the schematic in place, because the run pin buffer (a 1 µm inverter into a 4 µm one) drives the drawn run wiring while the clock gate takes run_int directly. The run pin buffer is three times its first size, which LVS and DRC of the regenerated layout accept.
+In clockgen_rf at tt the drawn clockgen brought run to the bridge 1.33 ns before the first ph1, against about 1.9 ns for the schematic in place, because the run pin buffer (a 1 µm inverter into a 4 µm one) drives the drawn run wiring while the clock gate takes run_int directly. The run pin buffer is three times its first size, which LVS and DRC of the regenerated layout accept. In the fresh-clone CI run of e48846c clockgen_rf's margin is then +279 ps at tt and +665 ps at ff_hot, but still -291 ps at ss_hot, so the drawn clockgen's first wake is not yet repaired. In the whole circuit, with clockgen's schematic, the rf bench's margin went from +423 to +969 ps at tt, and it reads +613 to +1,080 ps over the four corners.
