@@ -6,8 +6,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rfmeasure as rf  # noqa: E402
 
@@ -25,13 +23,6 @@ def parameters(log):
     if missing := {"flo", "vdd", "ten", "tgrid", "wake_periods"} - set(found):
         raise rf.MeasureError(f"the run printed no {', '.join(sorted(missing))}")
     return found
-
-
-def mean_power(time, charge, start, period, vdd):
-    if start < time[0] or start + period > time[-1]:
-        raise rf.MeasureError("the power window lies outside the run")
-    delivered = np.interp(start + period, time, charge) - np.interp(start, time, charge)
-    return vdd * delivered * CHARGE_SCALE / period
 
 
 def main():
@@ -67,7 +58,7 @@ def main():
         output_skew = rf.phase_skew(outputs, vdd, f_lo, start)
 
         period = rf.CODE_CHIPS * rf.CHIP_CYCLES / f_lo
-        power = mean_power(*matched["charge"], start, period, vdd)
+        power = rf.power_from_charge(*matched["charge"], start, period, vdd, CHARGE_SCALE)
     except (rf.MeasureError, OSError, KeyError, ValueError, IndexError) as error:
         print(f"clockgen_rf post failed: {error}", file=sys.stderr)
         return 1

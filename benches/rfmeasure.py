@@ -294,3 +294,12 @@ def phase_skew(gates, vdd, f_lo, after):
             raise MeasureError(f"the rf gate rises of path {path} wander by {np.ptp(folded) * 1e12:.0f} ps")
         means.append(float(np.mean(folded)))
     return max(means) - min(means)
+
+
+def power_from_charge(time, charge, start, duration, vdd, farads):
+    """Mean power over [start, start + duration) from a node on which a bench integrates a supply's current
+    into a capacitor of the given size (its voltage is the delivered charge over farads)."""
+    if start < time[0] or start + duration > time[-1]:
+        raise MeasureError("the power window lies outside the run")
+    delivered = np.interp(start + duration, time, charge) - np.interp(start, time, charge)
+    return float(vdd * delivered * farads / duration)

@@ -368,3 +368,25 @@ def test_mean_power_past_the_run_fails():
     time = np.linspace(0, 10e-9, 101)
     with pytest.raises(rf.MeasureError):
         rf.mean_power(time, np.ones(101), 5e-9, 10e-9, 1.8)
+
+
+def test_power_from_charge_of_a_known_ramp():
+    # 2 mA into 1 nF charges the node at 2 V/us; over 10 ns from 1.8 V that is 3.6 mW
+    time = np.linspace(0, 40e-9, 401)
+    charge = 2e-3 / 1e-9 * time
+    assert rf.power_from_charge(time, charge, 10e-9, 10e-9, 1.8, 1e-9) == pytest.approx(3.6e-3, rel=1e-6)
+    # a halved capacitor reads half the power for the same node voltage
+    assert rf.power_from_charge(time, charge, 10e-9, 10e-9, 1.8, 0.5e-9) == pytest.approx(1.8e-3, rel=1e-6)
+
+
+def test_power_from_charge_takes_only_its_window():
+    time = np.linspace(0, 40e-9, 401)
+    charge = np.where(time < 20e-9, 0.0, (time - 20e-9) * 1e6)
+    assert rf.power_from_charge(time, charge, 0.0, 10e-9, 1.8, 1e-9) == pytest.approx(0.0, abs=1e-12)
+    assert rf.power_from_charge(time, charge, 25e-9, 10e-9, 1.8, 1e-9) > 0
+
+
+def test_power_from_charge_past_the_run_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(rf.MeasureError):
+        rf.power_from_charge(time, time, 5e-9, 10e-9, 1.8, 1e-9)

@@ -351,11 +351,11 @@ A path discharges through both reset switches in series, which gave a time const
 
 ## Power in place
 
-The orthogonal bench now reads each block's supply through a 0 V source in the top netlist. At tt with code B clockgen draws 1.383 mW, the sequencer 0.223 mW and the bridge 5.802 mW of 7.407 mW, while clockgen's block bench reads 0.77 mW. The block bench loads each phase with 25 fF, but in place each phase carries the 20 fF line estimate, about 88 fF of the bridge's own extracted wiring and 16 to 20 µm of gate, about 135 fF in all. Charging it at fLO takes about 0.6 mW, which is spent in clockgen's supply on the bridge's behalf. The architecture's 0.8 mW line for clockgen therefore cannot be met by clockgen's own sizing. It would need shorter phase wiring inside the bridge or a phase buffer in each path, which moves the same power into the bridge's line. With the synchronizer, latches, divider and receivers sized for the drawn wiring, the schematic clockgen draws 1.469 mW in place at tt (fresh-clone CI run of e48846c), and the whole IP 7.494 mW.
+The orthogonal bench now reads each block's supply through a 0 V source in the top netlist. In a hand run of `signoff sim` at tt with code B (schematic clockgen and capbank, extracted bridge), clockgen draws 1.383 mW, the sequencer 0.223 mW and the bridge 5.802 mW of 7.407 mW, while clockgen's block bench reads 0.77 mW. The block bench loads each phase with 25 fF, but in place each phase carries the 20 fF line estimate, about 88 fF of the bridge's own extracted wiring and 16 to 20 µm of gate, about 135 fF in all. Charging it at fLO takes about 0.6 mW, which is spent in clockgen's supply on the bridge's behalf. The architecture's 0.8 mW line for clockgen therefore cannot be met by clockgen's own sizing. It would need shorter phase wiring inside the bridge or a phase buffer in each path, which moves the same power into the bridge's line. With the synchronizer, latches, divider and receivers sized for the drawn wiring, the schematic clockgen draws 1.469 mW in place at tt (fresh-clone CI run of e48846c), and the whole IP 7.494 mW.
 
 ## Skew between paths at the RF gates
 
-The orthogonal bench's skew (each path's mean RF gate rise at VDD/2 against its quarter-cycle slot) reads 8.1 ps at tt on the schematic clockgen, against the budget's 5 ps. bridge_rf, whose phases come from ideal sources, reads 0.6 ps, so the bridge itself is symmetric. In place ph2 and ph3 carry 19.6 µm of gate in the bridge against 15.8 µm on ph1 and ph4, because they also clock the retime flops, and every phase edge into its 135 fF is about five times slower than into the block bench's 25 fF, so small differences in load show as skew. The per-path offsets at tt are -5.2, +3.0, -2.5 and -0.5 ps. The model's gate run, clockgen's schematic straight on the extracted bridge, shows the same pattern at clockgen's outputs: ph2 and ph3 come 3.7 to 3.8 ps late for their extra gate load, and the two phases from clk_p come about 4 ps after those from clk_n although clk_p and clk_n themselves rise within 0.3 ps. A hand run of that deck with 7 fF on ph1 and ph4, about the gate load of a retime flop's clock, brought the spread at clockgen's outputs from 7.1 to 3.8 ps, which shows that dummy loads on ph1 and ph4 would take the load part out. It was not built in this step, because clockgen's drawing was in progress. In the CI run the skew is also over its 10 ps budget at ss_cold (see the README).
+The orthogonal bench's skew (each path's mean RF gate rise at VDD/2 against its quarter-cycle slot) read 8.1 ps at tt in a hand run of `signoff sim` with the schematic clockgen and capbank and the extracted bridge, against the budget's 5 ps. bridge_rf, whose phases come from ideal sources, reads 0.6 ps, so the bridge itself is symmetric. In place ph2 and ph3 carry 19.6 µm of gate in the bridge against 15.8 µm on ph1 and ph4, because they also clock the retime flops, and every phase edge into its 135 fF is about five times slower than into the block bench's 25 fF, so small differences in load show as skew. The per-path offsets at tt are -5.2, +3.0, -2.5 and -0.5 ps. The model's gate run, clockgen's schematic straight on the extracted bridge, shows the same pattern at clockgen's outputs: ph2 and ph3 come 3.7 to 3.8 ps late for their extra gate load, and the two phases from clk_p come about 4 ps after those from clk_n although clk_p and clk_n themselves rise within 0.3 ps. A hand run of that deck with 7 fF on ph1 and ph4, about the gate load of a retime flop's clock, brought the spread at clockgen's outputs from 7.1 to 3.8 ps, which shows that dummy loads on ph1 and ph4 would take the load part out. It was not built in this step, because clockgen's drawing was in progress. In the CI run the skew is also over its 10 ps budget at ss_cold (see the README).
 
 ## Drawing capbank
 
