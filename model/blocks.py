@@ -385,19 +385,22 @@ wrdata swaps.txt {swap_saves}
     return gates, found[:, :2], found[:, 2]
 
 
-def capbank_wiring():
-    include = ROOT / "build/layout/capbank_wiring.spice"
+def layout_include(name):
+    """A wiring include that the layout scripts write into build/layout."""
+    include = ROOT / "build/layout" / name
     if not include.exists():
         raise BlockError(f"{include} is missing; make layout writes it")
     return include
 
 
+def capbank_wiring():
+    return layout_include("capbank_wiring.spice")
+
+
 def wiring_ohm(folder, header):
     """Drawn wiring in a path's loop at the corner: rf trunk, ground return and both plates' wiring,
     in the bridge and in capbank."""
-    include = ROOT / "build/layout/bridge_wiring.spice"
-    if not include.exists():
-        raise BlockError(f"{include} is missing; make layout writes it")
+    include = layout_include("bridge_wiring.spice")
     deck = f"""olesift model: wiring
 {header_lines(header)}
 .include {include}
