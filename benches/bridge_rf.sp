@@ -10,9 +10,9 @@ olesift bridge_rf bench: bridge with capbank from ideal phases, matched code A t
 .param cw=0
 
 * phases as the schematic clockgen gives them at tt: 6.5 ps apart at vdd/2 (clockgen_tb), and the
-* first ph1 1.89 ns after run reaches the bridge, one ckp period later than run reaches the clock gate
+* first ph1 3.04 ns after run reaches the bridge, two ckp periods later than run reaches the clock gate
 .param tedge=50p tgap=6.5p
-.param trun=2n tph1={trun+1.89n} tph3={tph1+tlo/2}
+.param trun=2n tph1={trun+3.04n} tph3={tph1+tlo/2}
 * sequencer clock to code after lo_clk, and ph3 to the rf switch gates once the driver rail is up
 * (235 ps in this bench on the schematic at tt)
 .param tcq=0.4n ddrive=0.235n

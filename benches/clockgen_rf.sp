@@ -11,10 +11,10 @@ olesift clockgen_rf bench: drawn clockgen driving the bridge with capbank, match
 .param cw=0
 
 * en changes midway between ckp edges and is sampled on the next falling ckp edge; the first ph1
-* follows that edge by 3 ckp periods (first_ph1_periods of benches/blocks/clockgen_tb.sp) and the
+* follows that edge by 4 ckp periods (first_ph1_periods of benches/blocks/clockgen_tb.sp) and the
 * clock-to-phase delay, 0.41 ns at tt in this bench
 .param tedge=50p
-.param wake_periods=3 dph1=0.41n
+.param wake_periods=4 dph1=0.41n
 .param ten={4*tck+0.25*tck} tsample={ten+0.25*tck}
 .param tph1={tsample+wake_periods*tck+dph1} tph3={tph1+tlo/2}
 

@@ -8,7 +8,7 @@ olesift orthogonal bench: filter code B against inputs B, C and A
 .param vemf=63.25m
 .param ten={12*tck+0.25*tck}
 * en crossing to the first ph3 at typical, and the switch drivers' delay after it
-.param dph3=5.08n ddrive=0.38n
+.param dph3=6.24n ddrive=0.38n
 .param tgrid={ten+dph3+ddrive}
 .param tdelay={tgrid-floor(tgrid/tcode)*tcode}
 .param usea=0 useb=1 usec=0

@@ -22,7 +22,7 @@ from model import run as model  # noqa: E402
 LEAVES = ("clockgen", "bridge", "capbank", "rfbias", "testmux", "testbuf")
 GRID_TOLERANCE = 50e-12
 # ckp periods from the sampling edge to the first ph1
-WAKE_PERIODS = 3
+WAKE_PERIODS = 4
 
 
 def top_netlist():

@@ -12,7 +12,7 @@ olesift rf bench: matched code A with two wakes, then CW
 * en changes midway between ckp edges, so every corner samples it on the same edge
 .param ten1={12*tck+0.25*tck} tsleep={ten1+87*tck} ten2={ten1+174*tck}
 * en crossing to the first ph3 at typical, which starts chip 0, and the switch drivers' delay after it
-.param dph3=5.08n ddrive=0.38n
+.param dph3=6.24n ddrive=0.38n
 .param tgrid1={ten1+dph3+ddrive} tgrid2={ten2+dph3+ddrive}
 .param tgrid={cw > 0.5 ? tgrid1 : tgrid2}
 .param tdelay={tgrid-floor(tgrid/tcode)*tcode}

@@ -8,7 +8,7 @@ olesift testmode bench: every plate read through testmux and testbuf
 .param tck=50n tlo={2*tck} tph={tlo/4}
 .param ten={2.25*tck}
 * first ph1 after the sampling edge, and the switch drivers' delay after it
-.param tph1={5.5*tck+0.2n}
+.param tph1={6.5*tck+0.2n}
 .param level=0.2
 
 * uniform 200 mV on every path, then a level per phase from the first ph1 after tstep

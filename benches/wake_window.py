@@ -120,7 +120,7 @@ class Session:
         raise WindowError(f"ngspice stopped at {self.corner}: {lines[-3:]}")
 
     def delay(self, offset):
-        stop = reference_edge() + 5.5 * CLOCK_PERIOD
+        stop = reference_edge() + 6.5 * CLOCK_PERIOD
         self.runs += 1
         return first_ph1_delay(self.send([
             f"alter @ven[pulse] = [ {enable_pulse(offset, self.vdd)} ]",

@@ -1,10 +1,10 @@
 * four-phase clock generator
 .subckt clockgen ckp ckn en ph1 ph2 ph3 ph4 lo_clk run vdd vss
 
-* enable inverter
-* minimum size, drives the two synchronizer clears only
-xen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* enable inverter, drives the two synchronizer clears only
+* three times minimum, so that the clears release ahead of the first rxp fall at ss_cold over their drawn line
+xen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * receivers for the synchronizer and clock-gate latches
 * they stop once enable_p is set, because both latches then hold with their clock low.
@@ -32,22 +32,24 @@ xrxn_in rxn rxn_b vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218
 * the synchronizer, wake and clock-gate latches are three times their first sizes, so that each
 * stage settles its drawn wiring (about 10 fF a node) within half a ckp period at ss_hot
 * falling edge of rxp, d tied low, output high while cleared
+* stage 1's master pmos stack (5 um) and its slave gate and output (2.52 um) are larger again, because
+* the drawn stage took two tries to catch the first pulse at ss_cold
 xs1_mtn vss rxp sync1_master vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xs1_mtp vss rxp_b sync1_master vdd sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xs1_mop1 sync1_master_x sync1_master vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xs1_mop2 sync1_master_out en_b sync1_master_x vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xs1_mop1 sync1_master_x sync1_master vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xs1_mop2 sync1_master_out en_b sync1_master_x vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xs1_mon1 sync1_master_out sync1_master vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xs1_mon2 sync1_master_out en_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xs1_mfp sync1_master_fb sync1_master_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xs1_mfn sync1_master_fb sync1_master_out vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xs1_mbn sync1_master_fb rxp_b sync1_master vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xs1_mbp sync1_master_fb rxp sync1_master vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xs1_stn sync1_master_out rxp_b sync1_slave vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xs1_stp sync1_master_out rxp sync1_slave vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xs1_sop1 sync1_out sync1_slave vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xs1_sop2 sync1_out en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xs1_son1 sync1_out sync1_slave sync1_slave_x vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xs1_son2 sync1_slave_x en vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xs1_stn sync1_master_out rxp_b sync1_slave vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xs1_stp sync1_master_out rxp sync1_slave vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xs1_sop1 sync1_out sync1_slave vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xs1_sop2 sync1_out en vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xs1_son1 sync1_out sync1_slave sync1_slave_x vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xs1_son2 sync1_slave_x en vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xs1_sfp sync1_slave_fb sync1_out vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xs1_sfn sync1_slave_fb sync1_out vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xs1_sbn sync1_slave_fb rxp sync1_slave vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -75,10 +77,10 @@ xs2_sfn sync2_slave_fb sync2_out vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 a
 xs2_sbn sync2_slave_fb rxp sync2_slave vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xs2_sbp sync2_slave_fb rxp_b sync2_slave vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
-* run driver, twice its first size for the drawn run_int line, which must reach the wake latch
-* within half a ckp period at ss_cold
+* run driver, its pmos four times and its nmos twice the first size for the drawn run_int line,
+* which must reach the wake latch within half a ckp period at ss_cold
 * the divider and clock gate take run_int, so their release timing never sees the load on the run pin
-xrun_p run_int sync2_out vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrun_p run_int sync2_out vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrun_n run_int sync2_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * run pin buffer, 150 fF of sequencer resets, bridge, capbank and wiring
@@ -88,8 +90,10 @@ xrunb_n run_b run_int vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0
 xruno_p run run_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xruno_n run run_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* wake delay, two latches that hold the clock gate one more ckp period after run
-* so that every path's driver rail and plate are made before its first rf switch turns on
+* wake delay, four latches that hold the clock gate two more ckp periods after run
+* so that every path's driver rail and plate are made before its first rf switch turns on:
+* at ss_hot a plate makes 2.5 ns after run reaches the bridge, and with one period the drawn
+* clockgen's first rf switch turn-on came 0.3 ns ahead of it
 xwa_tn run_int rxn_b wake_a_store vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xwa_tp run_int rxn wake_a_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xwa_ap wake_a_store_b wake_a_store vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -106,11 +110,27 @@ xwb_bp wake_b wake_b_store_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 a
 xwb_bn wake_b wake_b_store_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xwb_fn wake_b rxp wake_b_store vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xwb_fp wake_b rxp_b wake_b_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xwc_tn wake_b rxn_b wake_c_store vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xwc_tp wake_b rxn wake_c_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xwc_ap wake_c_store_b wake_c_store vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xwc_an wake_c_store_b wake_c_store vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xwc_bp wake_c wake_c_store_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xwc_bn wake_c wake_c_store_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xwc_fn wake_c rxn wake_c_store vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xwc_fp wake_c rxn_b wake_c_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xwd_tn wake_c rxp_b wake_d_store vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xwd_tp wake_c rxp wake_d_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xwd_ap wake_d_store_b wake_d_store vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xwd_an wake_d_store_b wake_d_store vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xwd_bp wake_d wake_d_store_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xwd_bn wake_d wake_d_store_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xwd_fn wake_d rxp wake_d_store vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xwd_fp wake_d rxp_b wake_d_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * clock-gate latch for ckn, transparent while rxn is low
 * hold margin is the latch delay against ckp-ckn skew
-xgn_tn wake_b rxn_b gate_n_store vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xgn_tp wake_b rxn gate_n_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgn_tn wake_d rxn_b gate_n_store vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgn_tp wake_d rxn gate_n_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xgn_ap gate_n_store_b gate_n_store vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xgn_an gate_n_store_b gate_n_store vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xgn_bp enable_n gate_n_store_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
@@ -119,101 +139,106 @@ xgn_fn enable_n rxn gate_n_store vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.
 xgn_fp enable_n rxn_b gate_n_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * clock-gate latch for ckp, transparent while rxp is low, so ph2 follows ph1
-xgp_tn enable_n rxp_b gate_p_store vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xgp_tp enable_n rxp gate_p_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xgp_ap gate_p_store_b gate_p_store vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xgp_an gate_p_store_b gate_p_store vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xgp_bp enable_p gate_p_store_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xgp_bn enable_p gate_p_store_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* twice the other latches: gate_p_store_b also stops both receivers, and enable_p must be set within
+* the window that rxp's delay leaves before the next ckp rise
+xgp_tn enable_n rxp_b gate_p_store vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xgp_tp enable_n rxp gate_p_store vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xgp_ap gate_p_store_b gate_p_store vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgp_an gate_p_store_b gate_p_store vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgp_bp enable_p gate_p_store_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgp_bn enable_p gate_p_store_b vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xgp_fn enable_p rxp gate_p_store vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xgp_fp enable_p rxp_b gate_p_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * gated clocks
-* these edges alone time the phases. the 4.5 um nand pmos sets the dead gap (3 to 10 ps over the corners).
-* the wide enable and tie-high devices put one stack in the path of each edge, which keeps the
-* gap within 8 ps from ss_cold to ss_hot (15 ps with a single stack in the rising path).
+* these edges alone time the phases. the wide enable and tie-high devices put one stack in the path
+* of each edge. 0.73 of the first sizes, since the phase gates they drive are two thirds of theirs
 * inverter pmos at l 0.18 because it is off in power-down (45 nA/um at l 0.15, 2.3 nA/um at l 0.18, ff_hot)
-xckn_pa clk_n_b ckn vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xckn_pa clk_n_b ckn vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
 xckn_pb clk_n_b enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xckn_na clk_n_b ckn clk_n_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xckn_nb clk_n_s enable_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xckn_ip clk_n clk_n_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xckn_in clk_n clk_n_b clk_n_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xckn_it clk_n_t vdd vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xckp_pa clk_p_b ckp vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xckn_na clk_n_b ckn clk_n_s vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xckn_nb clk_n_s enable_n vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xckn_ip clk_n clk_n_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.18 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xckn_in clk_n clk_n_b clk_n_t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xckn_it clk_n_t vdd vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xckp_pa clk_p_b ckp vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
 xckp_pb clk_p_b enable_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xckp_na clk_p_b ckp clk_p_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xckp_nb clk_p_s enable_p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xckp_ip clk_p clk_p_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xckp_in clk_p clk_p_b clk_p_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xckp_it clk_p_t vdd vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xckp_na clk_p_b ckp clk_p_s vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xckp_nb clk_p_s enable_p vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xckp_ip clk_p clk_p_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.18 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xckp_in clk_p clk_p_b clk_p_t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xckp_it clk_p_t vdd vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
 
 * divider latch i, transparent while clk_n is high, set while run is low
-* 1 um nand settles the 6 um phase-gate input within a quarter period, hvt pmos where off in power-down
+* 2.2 um nand settles the 4 um phase-gate input within a quarter period, hvt pmos where off in power-down
+* 0.73 of the sizes that first drove the drawn lines, with the lighter phase gates
 xli_tn q_b clk_n i_store vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xli_tp q_b clk_n_b i_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xli_pa i i_store vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xli_pb i run_int vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xli_na i i_store i_x vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xli_nb i_x run_int vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xli_ip i_b i vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xli_in i_b i vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xli_pa i i_store vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xli_pb i run_int vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xli_na i i_store i_x vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xli_nb i_x run_int vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xli_ip i_b i vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xli_in i_b i vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
 xli_fn i_b clk_n_b i_store vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xli_fp i_b clk_n i_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * divider latch q, transparent while clk_p is high, set while run is low
 xlq_tn i clk_p q_store vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xlq_tp i clk_p_b q_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xlq_pa q q_store vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlq_pb q run_int vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlq_na q q_store q_x vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlq_nb q_x run_int vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlq_ip q_b q vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xlq_in q_b q vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xlq_pa q q_store vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xlq_pb q run_int vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xlq_na q q_store q_x vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xlq_nb q_x run_int vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xlq_ip q_b q vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xlq_in q_b q vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
 xlq_fn q_b clk_p_b q_store vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xlq_fp q_b clk_p q_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * phase gates
 * ph1 = clk_n.q, ph2 = clk_p.i, ph3 = clk_n.q_b, ph4 = clk_p.i_b
-* output inverter sized for a 55 ps rise (10-90) into 25 fF at tt, fo4 being 50 ps
-* data device 6 um and tie-high device 8 um, as in the gated clocks
-xp1_pa ph1_b clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* two thirds of the first sizes (nand pmos 4.5 um, output pmos 12 um), which cuts about 0.15 mW of the
+* drawn clockgen's power at tt, with the same ratios and so the same dead gap on the schematic
+* output nmos 2.7 um with its tie-high device at 8 um in 4 um fingers (2.7 um fingers meet a kit model
+* bin whose mobility turns negative at ff and 85 C)
+* data device 4 um, so that the clock device alone times each edge
+xp1_pa ph1_b clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp1_pb ph1_b q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1_na ph1_b clk_n ph1_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1_nb ph1_s q vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp1_ip ph1 ph1_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xp1_in ph1 ph1_b ph1_t vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1_na ph1_b clk_n ph1_s vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+xp1_nb ph1_s q vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1_ip ph1 ph1_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xp1_in ph1 ph1_b ph1_t vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
 xp1_it ph1_t vdd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xp2_pa ph2_b clk_p vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp2_pa ph2_b clk_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp2_pb ph2_b i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2_na ph2_b clk_p ph2_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2_nb ph2_s i vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp2_ip ph2 ph2_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xp2_in ph2 ph2_b ph2_t vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2_na ph2_b clk_p ph2_s vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+xp2_nb ph2_s i vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2_ip ph2 ph2_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xp2_in ph2 ph2_b ph2_t vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
 xp2_it ph2_t vdd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xp3_pa ph3_b clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp3_pa ph3_b clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp3_pb ph3_b q_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp3_na ph3_b clk_n ph3_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3_nb ph3_s q_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp3_ip ph3 ph3_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xp3_in ph3 ph3_b ph3_t vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp3_na ph3_b clk_n ph3_s vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+xp3_nb ph3_s q_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp3_ip ph3 ph3_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xp3_in ph3 ph3_b ph3_t vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
 xp3_it ph3_t vdd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xp4_pa ph4_b clk_p vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xp4_pa ph4_b clk_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp4_pb ph4_b i_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp4_na ph4_b clk_p ph4_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp4_nb ph4_s i_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp4_ip ph4 ph4_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xp4_in ph4 ph4_b ph4_t vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp4_na ph4_b clk_p ph4_s vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+xp4_nb ph4_s i_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp4_ip ph4 ph4_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xp4_in ph4 ph4_b ph4_t vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
 xp4_it ph4_t vdd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * lo_clk
 * set by ph3_b and cleared by ph1_b, so its rise copies the ph3 output stage
-* 4.5 um pmos puts the rise 25 ps after ph3 at tt, 33 ps at ss_cold
+* 3 um pmos (l 0.18) and 1.35 um nmos, two thirds of the first sizes like the phase gates
 * 1.5 um hold pmos and 3 um nmos bring the duty to 52%
 * lh_pa at l 0.18, so that ph1_b carries exactly the gate load of the other phase nodes
-xlo_pa lo_clk ph3_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xlo_pa lo_clk ph3_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xlo_pb lo_clk lo_hold vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlo_na lo_clk ph3_b lo_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlo_na lo_clk ph3_b lo_x vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
 xlo_nb lo_x lo_hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xlh_pa lo_hold ph1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlh_pb lo_hold lo_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -223,12 +248,12 @@ xlh_nb lo_hold_x lo_clk lo_hold_y vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0
 xlh_nc lo_hold_y run_int vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * phase-node dummies
-* gate area equal to the lo_clk inputs on ph3_b
-xdm1_p vdd ph1_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdm1_n vss ph1_b vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.15 ad=0.3364 as=0.3364 pd=2.9 ps=2.9
-xdm2_p vdd ph2_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xdm2_n vss ph2_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdm4_p vdd ph4_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xdm4_n vss ph4_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gate area equal to the lo_clk inputs on ph3_b (ph1_b's dummy adds to lo_hold's inputs)
+xdm1_p vdd ph1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdm1_n vss ph1_b vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.15 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
+xdm2_p vdd ph2_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdm2_n vss ph2_b vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+xdm4_p vdd ph4_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdm4_n vss ph4_b vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
 
 .ends clockgen

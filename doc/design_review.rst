@@ -145,8 +145,8 @@ The architecture was reviewed before design work by reviewers who had only the s
    * - R27
      - After a wake the first plate make came 217 to 309 ps after the path's first RF switch turn-on, since ph1 followed run by 0.74 ns while the driver rail and plate gates needed 1.1 to 1.5 ns.
      - serious
-     - Two more latches in clockgen hold the clock gate one more ckp period after run, so the first ph1 follows run by about 1.9 ns.
-     - rf (wake_make_margin_ps in the second wake at every corner) and bridge_rf. clockgen_rf prints the same figure for the drawn clockgen, which is still negative at tt and ss_hot (signoff/pending).
+     - Four latches in clockgen hold the clock gate two more ckp periods after run, so the first ph1 follows run by about 3 ns (one period was not enough for the drawn clockgen at ss_hot).
+     - rf (wake_make_margin_ps in the second wake at every corner) and bridge_rf. clockgen_rf prints the same figure for the drawn clockgen in its first wake.
    * - R28
      - Adjacent RF gates overlapped above 0.5 V by 19.5 to 26.6 ps in the whole circuit, against the plan's 10 ps, and no document said so.
      - budget

@@ -27,7 +27,7 @@ VDD_X = 1.1
 FIRST_X = 1.8
 RAIL_STRAP = 0.6
 MAX_FINGER = 2.25
-ISOLATED = {"rxp", "rxp_b", "rxn", "rxn_b"}
+ISOLATED = {"rxp", "rxp_b", "rxn", "rxn_b", "clk_n", "clk_p", "clk_n_b", "clk_p_b", "i", "q", "i_b", "q_b"}
 
 
 def schematic_devices():
@@ -52,9 +52,11 @@ def schematic_devices():
 class Row:
     """One row of islands, one device each, with a metal2 track for every net but the rails."""
 
-    def __init__(self, name, nmos, pmos, left=(), right=(), track=TRACK):
+    def __init__(self, name, nmos, pmos, left=(), right=(), track=TRACK, fixed=None):
         self.cell = gdstk.Cell(name)
         self.track = track
+        # nets held on given track levels, so that a neighbouring row's tracks meet them end to end
+        self.fixed = dict(fixed or {})
         # wide devices are split into parallel fingers, which keeps the rows low
         self.nmos = [self.folded(d) for d in nmos]
         self.pmos = [self.folded(d) for d in pmos]
@@ -84,8 +86,8 @@ class Row:
     def columns(self, device):
         return [device["s"] if k % 2 == 0 else device["d"] for k in range(device["nf"] + 1)]
 
-    def draw(self):
-        n_height = max(self.finger(d) for d in self.nmos)
+    def draw(self, n_height=0.0):
+        n_height = max([n_height] + [self.finger(d) for d in self.nmos])
         p_height = max(self.finger(d) for d in self.pmos)
         levels = self.assign(self.collect())
         self.n_top = N_BOTTOM + n_height
@@ -151,14 +153,20 @@ class Row:
 
     def assign(self, nets):
         """Shares tracks between nets whose spans do not meet, lowest free track first. The
-        receivers' outputs keep the tracks beside them empty, since they are weak and toggle."""
+        receivers' outputs keep the tracks beside them empty, since they are weak and toggle, and so
+        do the gated clocks and the divider's outputs."""
         taken = []
         levels = {}
 
         def free(level, low, high):
             return level < 0 or level >= len(taken) or all(b + 0.6 < low or a - 0.6 > high for a, b in taken[level])
 
-        for net in nets:
+        for net, level in self.fixed.items():
+            while len(taken) <= level + 1:
+                taken.append([])
+            taken[level].append(self.span[net])
+            levels[net] = level
+        for net in (n for n in nets if n not in self.fixed):
             low, high = self.span[net]
             lonely = net in ISOLATED
             level = 0
@@ -308,7 +316,9 @@ def phase_driver(devices):
                 raise ValueError(f"phase {phase} {name} differs from phase 1")
     left = ["ck", "data", "pd1", "pd2", "nd1", "ns1", "nd2", "ns2"]
     # its inputs leave on metal4 at 0.7 um pitch, over the logic row's metal2
-    return Row("clockgen_phase", nmos, pmos, left=left, right=["out"], track=0.7).draw()
+    # the clock and data inputs toggle together and keep the quiet vdd track between them
+    return Row("clockgen_phase", nmos, pmos, left=left, right=["out"], track=0.7,
+               fixed={"ck": 0, "vdd": 1, "data": 2}).draw()
 
 
 LOAD = {  # net of each load pin, by phase
@@ -320,7 +330,7 @@ LOAD = {  # net of each load pin, by phase
 INPUTS = {1: ("clk_n", "q"), 2: ("clk_p", "i"), 3: ("clk_n", "q_b"), 4: ("clk_p", "i_b")}
 # bottom to top, so that the outputs run ph2, ph1, ph3, ph4 from the top as the bridge's lines do
 STACK = [4, 3, 1, 2]
-BUS = ["clk_n", "clk_p", "q", "q_b", "i", "i_b", "lo_clk", "lo_x", "lo_hold", "lo_hold_x", "vss", "vdd"]
+BUS = ["clk_n", "q", "q_b", "i", "i_b", "lo_clk", "lo_x", "lo_hold", "lo_hold_x", "clk_p", "vss", "vdd"]
 BUS_PITCH = 0.8
 POWER_W = 1.2
 
@@ -356,51 +366,83 @@ def jog(cell, bus, stack, end, y):
     rect(cell, "m4", bus - 0.2, y - 0.17, stack + 0.2, y + 0.17)
 
 
-# each receiver sits between the latches it clocks
-GROUPS = ["en", "s1", "s2", "rxp", "wb", "gp", "rxn", "gn", "wa", "run", "runb", "runo",
-          "ckn", "ckp", "li", "lq", "lo", "lh"]
+# the slow row: synchronizer, wake and clock-gate latches with their receivers, each receiver between
+# the latches it clocks, and the run drivers; all of it is still once the clock gates are open
+SLOW = ["en", "s1", "s2", "rxp", "wb", "wd", "gp", "rxn", "gn", "wa", "wc", "run", "runb", "runo"]
+# the fast row: gated clocks, divider and lo_clk, which toggle for as long as run is high. They sit in a
+# row of their own, whose short channel keeps their pins' stubs and tracks short
+FAST = ["ckn", "ckp", "li", "lq", "lo", "lh"]
+# nets that leave the slow row for the fast row, on the same track level in both, so that each runs
+# straight across on metal2
+CROSSING = ["ckp", "ckn", "enable_n", "enable_p", "run_int", "run"]
+ROW_GAP = 1.0
 
 
-def logic_row(devices):
-    inside = {name: d for name, d in devices.items()
-              if not re.match(r"(p[1-4]_|dm|lo_pa|lo_na|lh_pa|lh_na)", name)}
-    order = {group: k for k, group in enumerate(GROUPS)}
-    inside = dict(sorted(inside.items(), key=lambda item: order[item[1]["group"]]))
-    nmos = [d for d in inside.values() if d["kind"] == "n"]
-    pmos = [d for d in inside.values() if d["kind"] == "p"]
-    right = [net for net in BUS if net not in ("vss", "vdd")] + ["run"]
-    return Row("clockgen_logic", nmos, pmos, left=["ckp", "ckn", "en"], right=right).draw()
+def row_of(devices, groups, name, **ports):
+    order = {group: k for k, group in enumerate(groups)}
+    inside = sorted((d for d in devices.values() if d["group"] in order and not d.get("driver")),
+                    key=lambda d: order[d["group"]])
+    nmos = [d for d in inside if d["kind"] == "n"]
+    pmos = [d for d in inside if d["kind"] == "p"]
+    return Row(name, nmos, pmos, fixed={net: k for k, net in enumerate(CROSSING)}, **ports)
+
+
+def logic_rows(devices):
+    for name, device in devices.items():
+        # the phase drivers' own devices and their loads on the phase nodes are drawn in the driver cell
+        device["driver"] = bool(re.match(r"(p[1-4]_|dm|lo_pa|lo_na|lh_pa|lh_na)", name))
+    slow = row_of(devices, SLOW, "clockgen_slow", left=["ckp", "ckn", "en"], right=CROSSING)
+    fast = row_of(devices, FAST, "clockgen_fast", left=CROSSING,
+                  right=[net for net in BUS if net not in ("vss", "vdd")] + ["run"])
+    height = max(slow.finger(d) for d in slow.nmos + fast.nmos)
+    return slow.draw(height), fast.draw(height)
 
 
 def top(lib):
     devices = schematic_devices()
-    logic = logic_row(devices)
+    slow, fast = logic_rows(devices)
     driver = phase_driver(devices)
     cell = gdstk.Cell("clockgen")
-    lib.add(logic.cell, driver.cell, cell)
-    place(cell, logic.cell, 0, 0)
+    lib.add(slow.cell, fast.cell, driver.cell, cell)
+    place(cell, slow.cell, 0, 0)
+    fast_x = slow.width + ROW_GAP
+    place(cell, fast.cell, fast_x, 0)
+    for net in CROSSING:
+        y = slow.port(net)
+        if abs(y - fast.port(net)) > 1e-6:
+            raise ValueError(f"{net} leaves the slow row at {y} but meets the fast row at {fast.port(net)}")
+        rect(cell, "m2", slow.width - 0.2, y - TRACK_W / 2, fast_x + 0.2, y + TRACK_W / 2)
+    # the vss rails join across the gap, and a metal3 strap in the gap joins the two vdd rails
+    rect(cell, "m1", slow.width - 0.2, -0.24, fast_x + 0.2, 0.24)
+    rect(cell, "m2", slow.width - 0.2, -RAIL_STRAP, fast_x + 0.2, RAIL_STRAP)
+    rect(cell, "m3", slow.width - 0.2, -RAIL_STRAP, fast_x + 0.2, RAIL_STRAP)
+    low, high = sorted((slow.rail, fast.rail))
+    rect(cell, "m3", slow.width - 0.2, low - RAIL_STRAP, fast_x + 0.2, high + RAIL_STRAP)
+    # one nwell over the gap, since the two rows' wells are closer than the well spacing
+    rect(cell, "nwell", slow.width, min(slow.stack_y, fast.stack_y) + 0.35, fast_x, high + 0.45)
 
-    # bus between the logic row and the drivers, one metal3 line a net
-    bus_x, drivers_x = bus_positions(logic.width + 1.0)
+    # bus between the fast row and the drivers, one metal3 line a net
+    right = fast_x + fast.width
+    bus_x, drivers_x = bus_positions(right + 1.0)
     reach = {net: [] for net in BUS}
 
-    for net in BUS[:-2]:
-        y = logic.port(net)
-        rect(cell, "m2", logic.width, y - TRACK_W / 2, bus_x[net] + 0.2, y + TRACK_W / 2)
+    for net in (n for n in BUS if n not in ("vss", "vdd")):
+        y = fast.port(net)
+        rect(cell, "m2", right, y - TRACK_W / 2, bus_x[net] + 0.2, y + TRACK_W / 2)
         tap(cell, bus_x[net], y, "m2")
         reach[net].append(y)
-    for net, y in (("vss", 0.0), ("vdd", logic.rail)):
-        rect(cell, "m1", logic.width, y - 0.24, bus_x[net] + 0.3, y + 0.24)
+    for net, x, y in (("vss", right, 0.0), ("vdd", right, fast.rail)):
+        rect(cell, "m1", x, y - 0.24, bus_x[net] + 0.3, y + 0.24)
         tap(cell, bus_x[net], y, "m1")
         reach[net].append(y)
 
-    # drivers stacked beside the logic row's channel; only their vss rails must keep clear of the
-    # logic row's vdd rail, which runs under them to its bus line
+    # drivers stacked beside the fast row's channel; only their vss rails must keep clear of the fast
+    # row's vdd rail, which runs under them to its bus line
     pitch = driver.rail + RAIL_STRAP + 1.0
-    start = (logic.channel + logic.stack_y) / 2 - len(STACK) * pitch / 2
+    start = (fast.channel + fast.stack_y) / 2 - len(STACK) * pitch / 2
 
     def clear(y0):
-        return all(abs(y0 + k * pitch - logic.rail) > 1.5 for k in range(len(STACK)))
+        return all(abs(y0 + k * pitch - rail) > 1.5 for k in range(len(STACK)) for rail in (fast.rail,))
 
     y = next(start + sign * 0.05 * k for k in range(400) for sign in (1, -1) if clear(start + sign * 0.05 * k))
     levels = sorted(driver.left, key=driver.port)
@@ -431,22 +473,22 @@ def top(lib):
 
     # ports
     for net in ("ckp", "ckn", "en"):
-        label(cell, "m2", net, 0.2, logic.port(net))
-    label(cell, "m2", "run", logic.width - 0.2, logic.port("run"))
-    label(cell, "m2", "lo_clk", logic.width - 0.2, logic.port("lo_clk"))
+        label(cell, "m2", net, 0.2, slow.port(net))
+    label(cell, "m2", "run", right - 0.2, fast.port("run"))
+    label(cell, "m2", "lo_clk", right - 0.2, fast.port("lo_clk"))
     label(cell, "m1", "vss", 0.5, 0.0)
-    label(cell, "m1", "vdd", 0.5, logic.rail)
-    return cell, logic, driver
+    label(cell, "m1", "vdd", 0.5, slow.rail)
+    return cell, slow, fast, driver
 
 
 def main():
     lib = gdstk.Library("clockgen")
-    cell, logic, driver = top(lib)
+    cell, slow, logic, driver = top(lib)
     os.makedirs(OUT, exist_ok=True)
     lib.write_gds(os.path.join(OUT, "clockgen.gds"))
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"clockgen: {OUT}/clockgen.gds, {x1 - x0:.1f} x {y1 - y0:.1f} um, "
-          f"{len(logic.track_y)} logic tracks, {len(driver.track_y)} driver tracks")
+          f"{len(slow.track_y)} slow tracks, {len(logic.track_y)} fast tracks, {len(driver.track_y)} driver tracks")
 
 
 if __name__ == "__main__":

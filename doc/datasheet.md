@@ -81,7 +81,7 @@ Every bridge flop is forced to 1 while run is low, which is the sequencer's rese
 
 ## Wake-up
 
-While en is low, ckp and ckn are blocked at the input receiver, run is low, every bridge switch is off with its gate held at vss, the driver header is off, capbank holds both plates of every path at vss, and testbuf is off. When en rises, run rises two clock periods later, the divider starts through a glitch-free clock gate one ckp period after run, and the first ph1 comes three ckp periods after the ckp edge that samples en. The extra period lets the bridge's driver rail and every path's plate switch come up before the path's first RF switch turns on. The sequencer leaves reset with run, and the capacitors charge with a time constant of about 48 ns.
+While en is low, ckp and ckn are blocked at the input receiver, run is low, every bridge switch is off with its gate held at vss, the driver header is off, capbank holds both plates of every path at vss, and testbuf is off. When en rises, run rises two clock periods later, the divider starts through a glitch-free clock gate two ckp periods after run, and the first ph1 comes four ckp periods after the ckp edge that samples en. The two extra periods let the bridge's driver rail and every path's plate switch come up before the path's first RF switch turns on. The sequencer leaves reset with run, and the capacitors charge with a time constant of about 48 ns.
 
 While en is low both reset switches of each path discharge its capacitor in series. On the schematic the time constant is 16.5 ns at tt and 25.0 ns at ss_hot with signoff's corner models, and on capbank's extraction 18.0 and 27.0 ns. With the drawn switch wiring, which the capacitance-only extraction leaves out, it is estimated at 19 ns at tt and 28.5 ns at ss_hot. A sleep must therefore last at least 88 ns at tt and 131 ns at ss_hot to reset every path within 1%. The rf bench's sleep of 100 ns leaves about 3% of the voltage at ss_hot, which its wake figure includes.
 
@@ -89,12 +89,12 @@ en is sampled on a falling edge of ckp. An en edge that arrives too close ahead 
 
 | corner | en offset after the ckp rise (ps) | ahead of the ckp fall (ps) | window width (ps) | first ph1 after the ckp rise, en earlier (ckp periods) |
 |---|---|---|---|---|
-| tt | 506.1 | 70.0 | below 0.6 | 3.66 |
-| ss_cold | 489.8 | 86.4 | below 0.6 | 3.70 |
-| ss_hot | 483.0 | 93.1 | below 0.6 | 3.71 |
-| ff_hot | 507.2 | 68.9 | below 0.6 | 3.64 |
+| tt | 495.4 | 80.7 | below 0.6 | 4.67 |
+| ss_cold | 476.8 | 99.3 | below 0.6 | 4.71 |
+| ss_hot | 468.4 | 107.7 | below 0.6 | 4.72 |
+| ff_hot | 497.7 | 78.5 | below 0.6 | 4.65 |
 
-An en edge placed a quarter of a ckp period after a rising edge, as in the rf bench, clears the window by at least 195 ps (ss_hot).
+An en edge placed a quarter of a ckp period after a rising edge, as in the rf bench, clears the window by at least 180 ps (ss_hot).
 
 A late sample costs no timing inside the filter. The sequencer runs from lo_clk and leaves reset with run, so the code timing above moves as a whole by one ckp period, which is half an LO cycle. It does cost alignment with the received chips. Each new chip then starts on the rise of ph3 half an LO cycle (1.15 ns at 433.92 MHz, an eighth of a chip) after the signal's own chip edge, and across every sign change of the code the paths integrate that half cycle with the wrong sign. The half-cycle shift of the phases costs nothing by itself, since each path then takes the place of the path two phases on with the carrier's sign reversed, so CW sees the same filter. Counted around the period, code A changes sign 8 times and codes B and C 12 times, and the loss rises in about that proportion. The model at tt gives the figures below with the phases and the code half an LO cycle late (`make records`, model from block runs with the extracted bridge).
 

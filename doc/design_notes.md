@@ -396,3 +396,18 @@ With the resized clockgen and capbank's extraction, the powerdown deck at ff_hot
 ## The drawn run buffer was late for the first ph1
 
 In clockgen_rf at tt the drawn clockgen brought run to the bridge 1.33 ns before the first ph1, against about 1.9 ns for the schematic in place, because the run pin buffer (a 1 µm inverter into a 4 µm one) drives the drawn run wiring while the clock gate takes run_int directly. The run pin buffer is three times its first size, which LVS and DRC of the regenerated layout accept. In the fresh-clone CI run of e48846c clockgen_rf's margin is then +279 ps at tt and +665 ps at ff_hot, but still -291 ps at ss_hot, so the drawn clockgen's first wake is not yet repaired. In the whole circuit, with clockgen's schematic, the rf bench's margin went from +423 to +969 ps at tt, and it reads +613 to +1,080 ps over the four corners.
+
+## The drawn clockgen's power, wake and skew
+
+Three changes to clockgen, each found with hand runs of `signoff sim signoff/clockgen.toml clockgen_rf` and with a short power bench (clockgen alone, 75 fF on each phase, eight LO periods at tt) on Magic's extraction:
+
+- **Power.** Removing the extracted capacitance of one group of nets at a time from the extraction showed where the drawn wiring's 0.61 mW went at tt: 0.21 mW on clk_n and clk_p, 0.12 mW on clk_n_b and clk_p_b, 0.25 mW on the divider's outputs and latch nodes, 0.14 mW on the phase nodes and 0.11 mW on lo_clk's nets (the groups share their coupling, so they sum to more). clk_n and clk_p ran side by side on the bus and in the logic row with 8.4 fF between them, switched in antiphase. The gated clocks, divider and lo_clk now sit in a short row of their own beside the slow logic, and the bus keeps clk_n and clk_p at its two ends, 0.4 fF apart. clockgen_rf then read 2.06 mW at tt (2.14 before). Freed tracks beside the clocks and the divider's outputs, and a quiet track between each driver's clock and data inputs, changed the power bench by less than 0.01 mW and were kept; wider bus and track pitches did not help either and were not kept. The phase gates and output inverters are now two thirds of their first sizes, the gated clocks and divider 0.73 of theirs, and lo_clk's inputs and the phase-node dummies two thirds, with every ratio kept, so the schematic's dead gap stays where it was (9.7 ps at tt in the block bench against 8.3 ps). A hand run of clockgen_rf with these sizes (its tie-high devices then at two thirds too, see below), before the ss_cold repairs (which change no switching node), read 1.84 mW at tt, 1.61 at ss_hot and 2.10 at ff_hot.
+- **Wake.** A plate makes about 2.5 ns after run reaches the bridge at ss_hot, and with one wake period the drawn clockgen's first RF switch turn-on came 0.19 to 0.29 ns before it. Two more latches hold the clock gate one more ckp period, the first ph1 now comes four ckp periods after the sampling edge, and every bench's wake timing moved by one period. The same hand runs read +1,407 ps at tt, +837 at ss_hot and +1,841 at ff_hot.
+- **Skew.** With clk_n and clk_p apart, the skew at the RF gates in clockgen_rf fell from 12.1 to 5.8 ps at tt (hand run of the new rows before the resizing), and the resized hand runs read 6.0, 2.1 and 3.9 ps at tt, ss_hot and ff_hot.
+
+Two failures were found on the way:
+
+- Output stages at 5.4 µm in two fingers of 2.7 µm stopped the schematic at ff_hot: that width falls into a bin of the kit's nfet model whose mobility is negative at 85 C. The drawing folds fingers to 2.25 µm and did not show it. The tie-high devices stay at 8 µm in 4 µm fingers.
+- The block bench on the extraction at ss_cold, which clockgen.toml does not run, woke two ckp periods late. Stage 1 of the synchronizer missed the first pulse (its master's pmos stack and its slave were too slow for the drawn nodes), and run_int reached the first wake latch 50 ps after it closed. The enable inverter, stage 1's master stack, slave gate and output, the run driver's pmos and the ckp clock-gate latch are larger now, and the bench wakes in four periods at all four corners. At ss_cold the drawn clockgen still sets enable_p 0.24 ns after ckp rises, since rxp comes about 0.3 ns after ckp there, so the first clk_p pulse is cut short, the first ph2 lasts 0.24 ns and ph1 comes twice in the first LO cycle. The whole circuit keeps clockgen's schematic, which wakes cleanly at ss_cold.
+
+With the tie-high devices first at two thirds as well (5.4 µm in 2.7 µm fingers, folded in the drawing), hand runs of clockgen_rf read a dead gap at the RF gates of 20.8 ps at tt, 12.3 ps at ss_hot and -4.8 ps at ff_hot, and 10.16 dB of CW rejection at ss_hot. With them back at 8 µm the output falls sooner, and a hand run at ss_hot read 38.9 ps of gap, 13.4 ps of overlap, 1.4 ps of skew, +917 ps of wake make margin, 1.61 mW and 10.39 dB. A weaker output pmos (6 µm against 3.6 µm of nmos) gave the drawn block bench 55 ps of gap at tt and 36 ps at ff_hot, but moved the schematic's gap from 10 to 32 ps at tt, so it was not taken while the whole circuit runs on the schematic.
