@@ -21,26 +21,26 @@ Each of the four paths holds one floating 400 pF capacitor between plates a and 
 
 ## Results
 
-Every whole-circuit row below simulates the drawn bridge's extraction (capacitance, fingers merged) and the drawn capbank's extraction, each with its drawn wiring resistance on the kit's metal and via models, clockgen and the other analog blocks as hand-written transistor netlists with junction areas and estimated wire loads between the blocks, and the sequencer synthesized onto the kit's cells and simulated from their layout with its capacitance. clockgen is drawn too, but its drawing is judged only in its own configuration so far (see Open items). The worst value over the corner's runs is shown. Every figure comes from the fresh-clone CI run of e48846c (`bash .ci/run`, which ended SIGNOFF PASS on all four configurations), and the model figures are printed by the rf bench in the same run.
+Every whole-circuit row below simulates the drawn bridge's extraction (capacitance, fingers merged) and the drawn capbank's extraction, each with its drawn wiring resistance on the kit's metal and via models, clockgen and the other analog blocks as hand-written transistor netlists with junction areas and estimated wire loads between the blocks, and the sequencer synthesized onto the kit's cells and simulated from their layout with its capacitance. clockgen is drawn too, but its drawing is judged only in its own configuration so far (see Open items). The worst value over the corner's runs is shown. Every figure comes from the fresh-clone CI run of 6de3b38 (`bash .ci/run`, which ended SIGNOFF PASS on all four configurations), and the model figures are printed by the rf bench in the same run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench and source |
 |---|---|---|---|---|---|---|
-| cw_rejection | >= 10 dB | 12.65 | 12.37 | 10.75 | 12.57 | rf, extracted bridge and capbank |
-| insertion_loss | <= 4.5 dB | 2.26 | 2.03 | 2.02 | 2.40 | rf, extracted bridge and capbank |
-| orthogonal_rejection | >= 10 dB | 12.59 | 12.43 | 10.77 | 12.40 | orthogonal, extracted bridge and capbank |
-| wake_up | <= 400 ns | 97.6 | 116.1 | 116.1 | 88.4 | rf, extracted bridge and capbank |
-| power | <= 8 mW | 7.49 |  |  |  | orthogonal (code B), extracted bridge and capbank |
-| powerdown_current | <= 5 uA |  |  |  | 2.25 | powerdown, extracted bridge and capbank |
-| test_reading, 6 samples | <= 15 mV | 3.68 | 3.40 | 3.60 | 4.39 | testmode, extracted bridge and capbank, mismatch |
+| cw_rejection | >= 10 dB | 12.48 | 11.67 | 10.61 | 12.55 | rf, extracted bridge and capbank |
+| insertion_loss | <= 4.5 dB | 2.26 | 1.82 | 2.00 | 2.52 | rf, extracted bridge and capbank |
+| orthogonal_rejection | >= 10 dB | 12.54 | 11.72 | 10.72 | 12.44 | orthogonal, extracted bridge and capbank |
+| wake_up | <= 400 ns | 117.2 | 126.5 | 126.5 | 98.8 | rf, extracted bridge and capbank |
+| power | <= 8 mW | 7.30 |  |  |  | orthogonal (code B), extracted bridge and capbank |
+| powerdown_current | <= 5 uA |  |  |  | 2.16 | powerdown, extracted bridge and capbank |
+| test_reading, 6 samples | <= 15 mV | 3.76 | 3.49 | 3.64 | 4.38 | testmode, extracted bridge and capbank, mismatch |
 | buffer_stability | >= 50 deg | 69.5 | 73.0 | 73.8 | 65.1 | stability, testbuf |
-| bridge cw_rejection | >= 10 dB | 12.55 |  | 10.47 | 12.50 | bridge_rf (signoff/bridge.toml), extracted bridge, ideal phases, capbank schematic |
+| bridge cw_rejection | >= 10 dB | 12.54 |  | 10.47 | 12.50 | bridge_rf (signoff/bridge.toml), extracted bridge, ideal phases, capbank schematic |
 | capbank cw_rejection | >= 10 dB | 12.39 |  | 10.26 | 12.38 | capbank_rf (signoff/capbank.toml), extracted capbank and bridge, ideal phases |
-| clockgen cw_rejection | >= 10 dB | 12.20 |  | 10.43 | 12.55 | clockgen_rf (signoff/clockgen.toml), extracted clockgen and bridge, capbank schematic |
-| model_agreement | <= 1.5 dB | 0.69 | 0.83 | 0.13 | 0.86 | rf, the model (13.33, 11.55, 10.88 and 13.43 dB) against the transistors |
+| clockgen cw_rejection | >= 10 dB | 12.69 |  | 10.39 | 12.89 | clockgen_rf (signoff/clockgen.toml), extracted clockgen and bridge, capbank schematic |
+| model_agreement | <= 1.5 dB | 0.33 | 0.83 | 0.00 | 0.84 | rf, the model (12.81, 10.85, 10.61 and 13.40 dB) against the transistors |
 | logic_bench, logic_reset | 0 | 0, 0 |  |  |  | logic, RTL in Icarus |
 | flow_setup_slack | >= 0 ns | 0.073 |  |  |  | flow, routed sequencer at ss_n40C_1v60 |
 | flow_hold_slack, flow_violations | >= 0 ns, 0 | 0.209, 0 |  |  |  | flow, routed sequencer |
-| noise_figure (stretch) | <= 6 dB | 1.27 | 0.99 | 1.08 | 1.38 | rf, model estimate |
+| noise_figure (stretch) | <= 6 dB | 1.20 | 0.94 | 1.06 | 1.44 | rf, model estimate |
 
 The stretch CW rejection of 15 dB is not reached at any corner. The noise figure is a model estimate from AC noise runs of a conducting path and of rfbias, since ngspice has no periodic noise analysis.
 
@@ -50,28 +50,28 @@ The whole-circuit figures come from the same CI run, with clockgen's schematic. 
 
 | figure | budget (tt, worst) | tt | ss_cold | ss_hot | ff_hot | run and source |
 |---|---|---|---|---|---|---|
-| gap of adjacent RF gates at VDD/2 (ps) | >= 20, >= 15 | 28.9 | 42.3 | 28.6 | 21.5 | orthogonal, whole circuit |
-| overlap of adjacent RF gates above 0.5 V (ps) | <= 10, or a cost under 0.1 dB | 16.8 | 4.8 | 24.3 | 25.0 | orthogonal, whole circuit |
-| cost of the overlap (dB) | < 0.1 | 0.0005 | 0.0000 | 0.0002 | 0.0186 | rf, the model from its block runs |
-| skew between paths at the RF gates (ps) | <= 5, <= 10 | 7.5 | 12.5 | 9.2 | 5.3 | orthogonal, whole circuit |
-| first plate make after a wake, before the RF switch (ps) | >= 0 | 969 | 613 | 660 | 1080 | rf, second wake, whole circuit |
-| plate make before the RF switch in steady state (ps) | >= 100 | 686 | 344 | 359 | 877 | orthogonal, whole circuit |
-| CW rejection, whole circuit (dB) | >= 10.5 | 12.65 | 12.37 | 10.75 | 12.57 | rf, whole circuit |
-| skew, drawn clockgen (ps) | <= 5, <= 10 | 12.1 |  | 11.1 | 8.7 | clockgen_rf |
-| overlap above 0.5 V, drawn clockgen (ps) | <= 10 | -7.6 |  | 0.0 | 21.7 | clockgen_rf |
-| first plate make after a wake, drawn clockgen (ps) | >= 0 | 279 |  | -291 | 665 | clockgen_rf, first wake |
-| clockgen power, drawn clockgen (mW) | 0.8 | 2.14 |  | 1.91 | 2.45 | clockgen_rf |
+| gap of adjacent RF gates at VDD/2 (ps) | >= 20, >= 15 | 23.0 | 52.8 | 12.7 | 4.9 | orthogonal, whole circuit |
+| overlap of adjacent RF gates above 0.5 V (ps) | <= 10, or a cost under 0.1 dB | 22.7 | -5.3 | 39.8 | 42.0 | orthogonal, whole circuit |
+| cost of the overlap (dB) | < 0.1 | 0.0006 | 0.0000 | 0.0006 | 0.0624 | rf, the model from its block runs |
+| skew between paths at the RF gates (ps) | <= 5, <= 10 | 11.0 | 17.9 | 12.2 | 7.5 | orthogonal, whole circuit |
+| first plate make after a wake, before the RF switch (ps) | >= 0 | 2178 | 1794 | 1839 | 2304 | rf, second wake, whole circuit |
+| plate make before the RF switch in steady state (ps) | >= 100 | 671 | 333 | 346 | 865 | orthogonal, whole circuit |
+| CW rejection, whole circuit (dB) | >= 10.5 | 12.48 | 11.67 | 10.61 | 12.55 | rf, whole circuit |
+| skew, drawn clockgen (ps) | <= 5, <= 10 | 6.9 |  | 1.4 | 4.5 | clockgen_rf |
+| gap at VDD/2 and overlap above 0.5 V, drawn clockgen (ps) | >= 20 and <= 10, >= 15 and <= 10 | 39.2, 7.1 |  | 38.9, 13.4 | 8.9, 37.6 | clockgen_rf |
+| first plate make after a wake, drawn clockgen (ps) | >= 0 | 1469 |  | 917 | 1888 | clockgen_rf, first wake |
+| clockgen power, drawn clockgen (mW) | 0.8 | 1.84 |  | 1.61 | 2.10 | clockgen_rf |
 
-capbank's drawn plates come to 0.088 Ω (a) and 0.112 Ω (b) at tt and 0.123 and 0.157 Ω at ss_hot (layout/capbank.py), against 0.15 and 0.2 Ω. Its reset loop's time constant is about 19 ns at tt and 28.5 ns at ss_hot with the drawn switch wiring, against 20 and 25 ns, so the datasheet gives the least sleep that resets a path within 1%. The skew misses its budget at tt and ss_cold, and the design notes give what is known of its cause. The drawn clockgen meets its locked row, while its skew, its first wake and its power miss their budgets, and it stays out of the whole circuit until they are repaired.
+capbank's drawn plates come to 0.088 Ω (a) and 0.112 Ω (b) at tt and 0.123 and 0.157 Ω at ss_hot (layout/capbank.py), against 0.15 and 0.2 Ω. Its reset loop's time constant is about 19 ns at tt and 28.5 ns at ss_hot with the drawn switch wiring, against 20 and 25 ns, so the datasheet gives the least sleep that resets a path within 1%. With clockgen's phase gates and output inverters at two thirds of their first sizes, which took the power row from 7.49 to 7.30 mW, the whole circuit's gap at VDD/2 fell below its budget at ss_hot (12.7 ps) and ff_hot (4.9 ps), and its skew rose to 11.0 ps at tt and 17.9 ps at ss_cold, while the model puts the overlap's cost at 0.062 dB at most (ff_hot). The design notes give the cause, the unequal phase loads in the bridge that dummy loads on ph1 and ph4 would balance. The drawn clockgen meets its locked row, and its power, first wake and skew now meet or come near their budgets in clockgen_rf, but its gap at ff_hot is 8.9 ps, and at ss_cold, which clockgen_rf does not run, its first LO cycle after a wake is irregular (signoff/pending), so the whole circuit keeps clockgen's schematic.
 
 Power in place, by block, from the orthogonal bench (code B, last code period, a 0 V source in each block's supply):
 
 | block | tt (mW) | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| clockgen (schematic) | 1.469 | 1.282 | 1.324 | 1.680 |
-| sequencer | 0.223 | 0.195 | 0.198 | 0.257 |
-| bridge | 5.802 | 4.936 | 5.115 | 6.883 |
-| whole IP (the power row at tt) | 7.494 | 6.413 | 6.638 | 8.820 |
+| clockgen (schematic) | 1.279 | 1.111 | 1.145 | 1.457 |
+| sequencer | 0.222 | 0.194 | 0.198 | 0.257 |
+| bridge | 5.802 | 4.928 | 5.114 | 6.894 |
+| whole IP (the power row at tt) | 7.303 | 6.233 | 6.457 | 8.608 |
 
 capbank, testmux and testbuf draw no measurable power while running. The figures at the other corners are bounded by no row.
 
@@ -151,24 +151,24 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## CPU time
 
-Simulated time and wall time of each bench in the fresh-clone CI run of e48846c on an 8-core machine. `make signoff` runs the whole circuit with six runs at once beside the block configurations with three, one configuration after another, so that each run's wall time is close to its CPU time. Three hand runs of the rf bench at ss_cold, tt and ff_hot were still running during the first 20 to 25 minutes of that CI run, so its early runs (rf, orthogonal, bridge_rf) shared the machine with them, and no other simulation ran after that.
+Simulated time and wall time of each bench in the fresh-clone CI run of 6de3b38 on an 8-core machine. `make signoff` runs the whole circuit with six runs at once beside the block configurations with three, one configuration after another, so that each run's wall time is close to its CPU time. No other simulation ran during it; a first start of the same run, stopped after a minute, left its unit tests running for about 15 s beside the new start.
 
 | run | simulated time | wall, each corner |
 |---|---|---|
-| rf, with the model's block runs | 850 ns matched with two wakes, then 300 ns CW | 2,527 to 2,807 s |
-| orthogonal | 400 ns code B, then 300 ns each of C and A | 2,089 to 2,442 s |
-| testmode, one sample (6 at each of 4 corners) | 2.925 µs at a 20 MHz clock | 261 to 309 s |
-| powerdown, ff_hot only | 430 ns and a DC point | 766 s |
+| rf, with the model's block runs | 850 ns matched with two wakes, then 300 ns CW | 2,403 to 2,644 s |
+| orthogonal | 400 ns code B, then 300 ns each of C and A | 1,808 to 2,181 s |
+| testmode, one sample (6 at each of 4 corners) | 2.925 µs at a 20 MHz clock | 195 to 278 s |
+| powerdown, ff_hot only | 430 ns and a DC point | 619 s |
 | stability | AC and DC points | 1 to 2 s |
 | logic | 10.4 µs of RTL in Icarus | 1 s |
-| flow | the stock flow and four timing views | 189 s on 2 cores |
-| bridge_rf (signoff/bridge.toml) | 500 ns matched, then 300 ns CW | 810 to 875 s |
-| capbank_rf (signoff/capbank.toml), and again in its fault | 500 ns matched, then 300 ns CW | 994 to 1,105 s, 953 to 1,075 s in the fault |
-| clockgen_rf (signoff/clockgen.toml) | 500 ns matched, then 300 ns CW | 1,325 to 1,439 s |
-| signoff/olesift.toml, whole, on six cores | every row above and three faults | 87 minutes (spec 4,902 s, faults 267 s) |
-| signoff/bridge.toml, on three cores | DRC, LVS, extraction, bridge_rf at three corners and its fault | checks 1,206 s |
-| signoff/capbank.toml, on three cores | DRC, LVS, extraction of the bridge and capbank's 880 units, capbank_rf at three corners and its fault | checks 2,675 s |
-| signoff/clockgen.toml, on three cores | DRC, LVS, extraction, clockgen_rf at three corners | checks 1,764 s |
-| whole CI run | | 87.6 minutes, 36,540 core-seconds |
+| flow | the stock flow and four timing views | 141 s on 2 cores |
+| bridge_rf (signoff/bridge.toml) | 500 ns matched, then 300 ns CW | 723 to 813 s |
+| capbank_rf (signoff/capbank.toml), and again in its fault | 500 ns matched, then 300 ns CW | 992 to 1,022 s, 830 to 916 s in the fault |
+| clockgen_rf (signoff/clockgen.toml) | 500 ns matched, then 300 ns CW | 1,133 to 1,201 s |
+| signoff/olesift.toml, whole, on six cores | every row above and three faults | 75 minutes (spec 4,334 s, faults 183 s) |
+| signoff/bridge.toml, on three cores | DRC, LVS, extraction, bridge_rf at three corners and its fault | checks 1,141 s |
+| signoff/capbank.toml, on three cores | DRC, LVS, extraction of the bridge and capbank's 880 units, capbank_rf at three corners and its fault | checks 2,390 s |
+| signoff/clockgen.toml, on three cores | DRC, LVS, extraction, clockgen_rf at three corners | checks 1,466 s |
+| whole CI run | | 76.8 minutes, 33,670 core-seconds |
 
-The fresh-clone CI run of 319d7f8, before the block configurations of capbank and clockgen, took 68.4 minutes and 24,950 core-seconds. The run grew by about 11,600 core-seconds. The checks of capbank's and clockgen's configurations take about 4,400 s, and the whole-circuit runs are about 20% slower per run than in that CI run, partly from the shared start and partly from capbank's extraction. The block rows stay at 800 ns a corner with one extraction of each cell per configuration (design review R32), and no block run is longer than rf's. On 8 cores the run fits CI's 120 minutes with about 30 minutes to spare, but a 2-core machine of this speed would not finish. At the first CI run's rates (this machine is about twice as slow, see doc/design_notes.md) the whole run comes to about 17,400 core-seconds, over the architecture's 12,500. rf, orthogonal, bridge_rf, capbank_rf and clockgen_rf set `minutes` to at least twice their slowest runs in this CI run (capbank_rf and clockgen_rf were raised to 40 and 50 minutes after it).
+The fresh-clone CI run of e48846c, whose first 20 to 25 minutes shared the machine with three hand runs, took 87.6 minutes and 36,540 core-seconds, and the run of 319d7f8, before the block configurations of capbank and clockgen, 68.4 minutes and 24,950 core-seconds. The block rows stay at 800 ns a corner with one extraction of each cell per configuration (design review R32), and no block run is longer than rf's. On 8 cores the run fits CI's 120 minutes with about 40 minutes to spare, but a 2-core machine of this speed would not finish, and at the first CI run's rates (this machine is about twice as slow, see doc/design_notes.md) the whole run would still be over the architecture's 12,500 core-seconds. rf, orthogonal, bridge_rf, capbank_rf and clockgen_rf set `minutes` to at least twice their slowest runs in this CI run.

@@ -42,36 +42,36 @@ Row k at chip n is (-1)^popcount(k AND n), and the code pin is 1 for a +1 chip, 
 
 ## Performance
 
-Rows at 433.92 MHz from 50 Ω with the receiver input model, on the extracted bridge and capbank (drawn wiring resistance on the kit's metal and via models) with clockgen and every other block as transistors. Each figure is the worst of its corner's runs, all from the fresh-clone CI run of e48846c. The model rows come from the model that the rf bench runs at each corner from its own block runs.
+Rows at 433.92 MHz from 50 Ω with the receiver input model, on the extracted bridge and capbank (drawn wiring resistance on the kit's metal and via models) with clockgen and every other block as transistors. Each figure is the worst of its corner's runs, all from the fresh-clone CI run of 6de3b38. The model rows come from the model that the rf bench runs at each corner from its own block runs.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| CW rejection against code A (dB) | >= 10 | 12.65 | 12.37 | 10.75 | 12.57 |
-| insertion loss of code A (dB) | <= 4.5 | 2.26 | 2.03 | 2.02 | 2.40 |
-| rejection of code C through filter B (dB) | >= 10 | 12.59 | 12.43 | 10.77 | 12.40 |
-| enable to within 1 dB of the settled matched amplitude (ns) | <= 400 | 97.6 | 116.1 | 116.1 | 88.4 |
-| power with code B (mW) | <= 8 | 7.49 | | | |
-| power with code B, bounded by no row (mW) | | | 6.41 | 6.64 | 8.82 |
-| power-down current (µA) | <= 5 | | | | 2.25 |
-| test-mode reading against its level, 6 mismatch samples (mV) | <= 15 | 3.68 | 3.40 | 3.60 | 4.39 |
+| CW rejection against code A (dB) | >= 10 | 12.48 | 11.67 | 10.61 | 12.55 |
+| insertion loss of code A (dB) | <= 4.5 | 2.26 | 1.82 | 2.00 | 2.52 |
+| rejection of code C through filter B (dB) | >= 10 | 12.54 | 11.72 | 10.72 | 12.44 |
+| enable to within 1 dB of the settled matched amplitude (ns) | <= 400 | 117.2 | 126.5 | 126.5 | 98.8 |
+| power with code B (mW) | <= 8 | 7.30 | | | |
+| power with code B, bounded by no row (mW) | | | 6.23 | 6.46 | 8.61 |
+| power-down current (µA) | <= 5 | | | | 2.16 |
+| test-mode reading against its level, 6 mismatch samples (mV) | <= 15 | 3.76 | 3.49 | 3.64 | 4.38 |
 | testbuf phase margin into the tester pin (degrees) | >= 50 | 69.5 | 73.0 | 73.8 | 65.1 |
-| CW rejection of the bridge alone, ideal phases (dB) | >= 10 | 12.55 | | 10.47 | 12.50 |
+| CW rejection of the bridge alone, ideal phases (dB) | >= 10 | 12.54 | | 10.47 | 12.50 |
 | CW rejection with the drawn capbank alone, ideal phases (dB) | >= 10 | 12.39 | | 10.26 | 12.38 |
-| CW rejection with the drawn clockgen alone (dB) | >= 10 | 12.20 | | 10.43 | 12.55 |
-| model CW rejection (dB) | | 13.33 | 11.55 | 10.88 | 13.43 |
-| model against transistors on CW rejection (dB) | <= 1.5 | 0.69 | 0.83 | 0.13 | 0.86 |
-| model CW rejection with the low MIM value (dB) | | 13.13 | 11.32 | 10.70 | 13.43 |
-| model noise figure, estimate (dB) | <= 6 (stretch) | 1.27 | 0.99 | 1.08 | 1.38 |
+| CW rejection with the drawn clockgen alone (dB) | >= 10 | 12.69 | | 10.39 | 12.89 |
+| model CW rejection (dB) | | 12.81 | 10.85 | 10.61 | 13.40 |
+| model against transistors on CW rejection (dB) | <= 1.5 | 0.33 | 0.83 | 0.00 | 0.84 |
+| model CW rejection with the low MIM value (dB) | | 12.62 | 10.67 | 10.44 | 13.40 |
+| model noise figure, estimate (dB) | <= 6 (stretch) | 1.20 | 0.94 | 1.06 | 1.44 |
 
-Adjacent RF gates are at least 21.5 ps apart at VDD/2 at every corner, the least at ff_hot, against a budget of 20 ps at tt and 15 ps elsewhere, and overlap above 0.5 V, where the RF switch starts to conduct, by 16.8, 4.8, 24.3 and 25.0 ps at tt, ss_cold, ss_hot and ff_hot against the 10 ps budget. Removing the overlap from the model's measured gate conductance moves its CW rejection by at most 0.0186 dB (ff_hot), since a switch with 0.5 to 1 V on its gate conducts little, so the overlap costs less than the 0.1 dB that would call for a repair. The skew between paths at the RF gates is 7.5 ps at tt against 5 ps, and 12.5, 9.2 and 5.3 ps at the other corners against 10 ps. After a wake every path's plate is made 613 ps (ss_cold) to 1080 ps (ff_hot) before its first RF switch turns on.
+Adjacent RF gates are 23.0, 52.8, 12.7 and 4.9 ps apart at VDD/2 at tt, ss_cold, ss_hot and ff_hot, against a budget of 20 ps at tt and 15 ps elsewhere, so the budget is missed at ss_hot and ff_hot, and overlap above 0.5 V, where the RF switch starts to conduct, by 22.7, -5.3, 39.8 and 42.0 ps against the 10 ps budget. Removing the overlap from the model's measured gate conductance moves its CW rejection by at most 0.062 dB (ff_hot), since a switch with 0.5 to 1 V on its gate conducts little, so the overlap costs less than the 0.1 dB that would call for a repair. The skew between paths at the RF gates is 11.0 ps at tt against 5 ps, and 17.9, 12.2 and 7.5 ps at the other corners against 10 ps. Both moved the wrong way when clockgen's phase gates were cut to two thirds for power (the design notes give the cause and the next step). After a wake every path's plate is made 1,794 ps (ss_cold) to 2,304 ps (ff_hot) before its first RF switch turns on.
 
-The model's insertion loss is 0.6 to 1.0 dB below the transistors', since it does not carry the plates' parasitic capacitance. It does carry the charge that a plate switch injects at each swap (design review R23): in its bridge run the plates of every path swap twice each way with rf left open, both plates dip to about -64 mV at tt while they float, and the path's voltage v_a - v_b steps by about 0.85 mV at each swap, so that the plate facing rf always ends that much lower. Over the corners the step is 0.77 mV (ss_cold), 0.82 mV (ss_hot) and 0.98 mV (ff_hot), and the dip -63, -63 and -61 mV. The dip is about half of what it was with capbank's schematic (-107 to -118 mV), since capbank's extraction puts more capacitance from each plate to the substrate. In hand runs of the model at the four corners the steps moved its CW rejection by less than 0.001 dB. The slow corners carry the kit's high MIM value, and with the low value at ss_hot the model's CW rejection falls from 10.88 to 10.70 dB (design review R12). Capacitor mismatch costs nothing measurable: the kit's matching figure gives 10.5 ppm for a path's 220 units, and the worst of three patterns at 3 sigma moves the rejection by less than 0.0001 dB. The noise figure is a model estimate, because ngspice has no periodic noise analysis. It folds the AC noise of a conducting path and of rfbias at fLO into the shunt impedance that the model's own insertion loss implies, and it does not carry the receiver's own noise. At tt with six fixed-seed mismatch samples, bridge_rf reads 12.45 to 12.67 dB (`make bridge-mismatch`).
+The model's insertion loss is 0.8 to 1.0 dB below the transistors', since it does not carry the plates' parasitic capacitance. It does carry the charge that a plate switch injects at each swap (design review R23): in its bridge run the plates of every path swap twice each way with rf left open, both plates dip to about -64 mV at tt while they float, and the path's voltage v_a - v_b steps by about 0.85 mV at each swap, so that the plate facing rf always ends that much lower. Over the corners the step is 0.79 mV (ss_cold), 0.86 mV (ss_hot) and 0.98 mV (ff_hot), and the dip -63, -63 and -62 mV. The dip is about half of what it was with capbank's schematic (-107 to -118 mV), since capbank's extraction puts more capacitance from each plate to the substrate. In hand runs of the model at the four corners the steps moved its CW rejection by less than 0.001 dB. The slow corners carry the kit's high MIM value, and with the low value at ss_hot the model's CW rejection falls from 10.61 to 10.44 dB (design review R12). Capacitor mismatch costs nothing measurable: the kit's matching figure gives 10.5 ppm for a path's 220 units, and the worst of three patterns at 3 sigma moves the rejection by less than 0.0001 dB. The noise figure is a model estimate, because ngspice has no periodic noise analysis. It folds the AC noise of a conducting path and of rfbias at fLO into the shunt impedance that the model's own insertion loss implies, and it does not carry the receiver's own noise. At tt with six fixed-seed mismatch samples, bridge_rf reads 12.45 to 12.67 dB (`make bridge-mismatch`).
 
-The whole IP draws 7.49 mW at tt with code B, the code that swaps the plates most often, and 8.82 mW at ff_hot. Measured in place through a 0 V source in each block's supply, clockgen takes 1.47 mW at tt, the sequencer 0.22 mW and the bridge 5.80 mW. About 0.6 mW of clockgen's share charges the bridge's phase inputs and its own phase wiring, about 135 fF a phase. Charging the four RF switch gates once per LO cycle takes P = N Cg VDD² fLO = 2.40 mW at tt, from the gate capacitance of the model's block run.
+The whole IP draws 7.30 mW at tt with code B, the code that swaps the plates most often, and 8.61 mW at ff_hot. Measured in place through a 0 V source in each block's supply, clockgen takes 1.28 mW at tt, the sequencer 0.22 mW and the bridge 5.80 mW. About 0.6 mW of clockgen's share charges the bridge's phase inputs and its own phase wiring, about 135 fF a phase. Charging the four RF switch gates once per LO cycle takes P = N Cg VDD² fLO = 2.40 mW at tt, from the gate capacitance of the model's block run.
 
 ![per-chip amplitude at rf through two wakes and the CW run, tt](rf_envelopes.png)
 
-The plot shows the rf bench at tt in the same CI run (`make rf-plot`). The filter is awake from 14 to 114 ns and from 214 ns on. While it sleeps the matched signal passes at nearly the thru's level, and after the second wake it settles within 1 dB in 97.6 ns. CW falls to about a quarter of the thru's amplitude within a chip of the first wake.
+The plot shows the rf bench at tt in the same CI run (`make rf-plot`). The filter is awake from 14 to 114 ns and from 214 ns on. While it sleeps the matched signal passes at nearly the thru's level, and after the second wake it settles within 1 dB in 117.2 ns. CW falls to about a quarter of the thru's amplitude within a chip of the first wake.
 
 ## Code timing
 
@@ -170,8 +170,8 @@ Across fLO, with the insertion loss and CW rejection of code A and the worst rej
 
 ![rejection against fLO, model at tt](records_rejection.png)
 
-The model's insertion loss is 0.6 to 1.0 dB below the transistors' at the corners where both were run (see Performance), so the circuit's losses are expected to be higher than those above.
+The model's insertion loss is 0.8 to 1.0 dB below the transistors' at the corners where both were run (see Performance), so the circuit's losses are expected to be higher than those above.
 
 ## Open items
 
-signoff/pending lists what is not met or not built. At this revision it holds the cells that are not yet drawn or assembled and the design review's findings that come with them, and one drawn block that the whole circuit does not use yet: clockgen's drawing meets its own row, but in clockgen_rf it draws 2.14 mW at tt, which would take the power row past 8 mW, and its first plate make after a wake still comes late at ss_hot. The whole circuit keeps clockgen's schematic until both are repaired.
+signoff/pending lists what is not met or not built. At this revision it holds the cells that are not yet drawn or assembled and the design review's findings that come with them, and one drawn block that the whole circuit does not use yet: clockgen's drawing meets its own row, and its power and first wake now fit, but at ss_cold, which its own configuration does not run, it sets its ckp clock gate after ckp has risen, so the first clk_p pulse is cut short and the first LO cycle after a wake is irregular (block bench on its extraction). The whole circuit keeps clockgen's schematic until that is repaired.

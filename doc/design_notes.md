@@ -355,7 +355,7 @@ The orthogonal bench now reads each block's supply through a 0 V source in the t
 
 ## Skew between paths at the RF gates
 
-The orthogonal bench's skew (each path's mean RF gate rise at VDD/2 against its quarter-cycle slot) read 8.1 ps at tt in a hand run of `signoff sim` with the schematic clockgen and capbank and the extracted bridge, against the budget's 5 ps. bridge_rf, whose phases come from ideal sources, reads 0.6 ps, so the bridge itself is symmetric. In place ph2 and ph3 carry 19.6 µm of gate in the bridge against 15.8 µm on ph1 and ph4, because they also clock the retime flops, and every phase edge into its 135 fF is about five times slower than into the block bench's 25 fF, so small differences in load show as skew. The per-path offsets at tt are -5.2, +3.0, -2.5 and -0.5 ps. The model's gate run, clockgen's schematic straight on the extracted bridge, shows the same pattern at clockgen's outputs: ph2 and ph3 come 3.7 to 3.8 ps late for their extra gate load, and the two phases from clk_p come about 4 ps after those from clk_n although clk_p and clk_n themselves rise within 0.3 ps. A hand run of that deck with 7 fF on ph1 and ph4, about the gate load of a retime flop's clock, brought the spread at clockgen's outputs from 7.1 to 3.8 ps, which shows that dummy loads on ph1 and ph4 would take the load part out. It was not built in this step, because clockgen's drawing was in progress. In the CI run the skew is also over its 10 ps budget at ss_cold (see the README).
+The orthogonal bench's skew (each path's mean RF gate rise at VDD/2 against its quarter-cycle slot) read 8.1 ps at tt in a hand run of `signoff sim` with the schematic clockgen and capbank and the extracted bridge, against the budget's 5 ps. bridge_rf, whose phases come from ideal sources, reads 0.6 ps, so the bridge itself is symmetric. In place ph2 and ph3 carry 19.6 µm of gate in the bridge against 15.8 µm on ph1 and ph4, because they also clock the retime flops, and every phase edge into its 135 fF is about five times slower than into the block bench's 25 fF, so small differences in load show as skew. The per-path offsets at tt are -5.2, +3.0, -2.5 and -0.5 ps. The model's gate run, clockgen's schematic straight on the extracted bridge, shows the same pattern at clockgen's outputs: ph2 and ph3 come 3.7 to 3.8 ps late for their extra gate load, and the two phases from clk_p come about 4 ps after those from clk_n although clk_p and clk_n themselves rise within 0.3 ps. A hand run of that deck with 7 fF on ph1 and ph4, about the gate load of a retime flop's clock, brought the spread at clockgen's outputs from 7.1 to 3.8 ps, which shows that dummy loads on ph1 and ph4 would take the load part out. It was not built in this step, because clockgen's drawing was in progress. In the CI run the skew is also over its 10 ps budget at ss_cold (see the README). With the phase gates and output inverters at two thirds (section on the drawn clockgen's power below), a hand run of the orthogonal bench at tt read 11.0 ps against 7.5 ps before, since the weaker outputs show the unequal phase loads more; the dummy loads on ph1 and ph4 are still not built.
 
 ## Drawing capbank
 
@@ -411,3 +411,5 @@ Two failures were found on the way:
 - The block bench on the extraction at ss_cold, which clockgen.toml does not run, woke two ckp periods late. Stage 1 of the synchronizer missed the first pulse (its master's pmos stack and its slave were too slow for the drawn nodes), and run_int reached the first wake latch 50 ps after it closed. The enable inverter, stage 1's master stack, slave gate and output, the run driver's pmos and the ckp clock-gate latch are larger now, and the bench wakes in four periods at all four corners. At ss_cold the drawn clockgen still sets enable_p 0.24 ns after ckp rises, since rxp comes about 0.3 ns after ckp there, so the first clk_p pulse is cut short, the first ph2 lasts 0.24 ns and ph1 comes twice in the first LO cycle. The whole circuit keeps clockgen's schematic, which wakes cleanly at ss_cold.
 
 With the tie-high devices first at two thirds as well (5.4 µm in 2.7 µm fingers, folded in the drawing), hand runs of clockgen_rf read a dead gap at the RF gates of 20.8 ps at tt, 12.3 ps at ss_hot and -4.8 ps at ff_hot, and 10.16 dB of CW rejection at ss_hot. With them back at 8 µm the output falls sooner, and a hand run at ss_hot read 38.9 ps of gap, 13.4 ps of overlap, 1.4 ps of skew, +917 ps of wake make margin, 1.61 mW and 10.39 dB. A weaker output pmos (6 µm against 3.6 µm of nmos) gave the drawn block bench 55 ps of gap at tt and 36 ps at ff_hot, but moved the schematic's gap from 10 to 32 ps at tt, so it was not taken while the whole circuit runs on the schematic.
+
+In the fresh-clone CI run of 6de3b38 the drawn clockgen in clockgen_rf reads 12.69, 10.39 and 12.89 dB of CW rejection at tt, ss_hot and ff_hot, 1.84, 1.61 and 2.10 mW, a wake make margin of +1,469, +917 and +1,888 ps, a skew of 6.9, 1.4 and 4.5 ps, and a gap of 39.2, 38.9 and 8.9 ps, so only its gap at ff_hot and its skew at tt miss their budgets there. In the whole circuit, on clockgen's resized schematic, the power row reads 7.30 mW (7.49 before) with clockgen at 1.28 mW in place, CW rejection 12.48, 11.67, 10.61 and 12.55 dB, and the wake make margin +1,794 to +2,304 ps. The schematic's smaller output inverters left the gap at the RF gates at 23.0, 52.8, 12.7 and 4.9 ps at tt, ss_cold, ss_hot and ff_hot (28.9 to 42.3 ps before, at least 21.5 ps) and the skew at 11.0, 17.9, 12.2 and 7.5 ps: into about 135 fF a phase their edges are slower, so the unequal phase loads of the bridge and the output's rise against fall show more than in the block bench, whose 25 fF loads gave the schematic the same gap as before. The model puts the overlap's cost at 0.062 dB at ff_hot, under the 0.1 dB that calls for a repair. The next step is dummy loads on ph1 and ph4 and an output pmos to nmos ratio chosen on the in-place gap rather than the block bench's.
