@@ -9,8 +9,9 @@ olesift bridge_rf bench: bridge with capbank from ideal phases, matched code A t
 .param vemf=63.25m
 .param cw=0
 
-* phases as the schematic clockgen gives them at tt: 6.5 ps apart at vdd/2 (clockgen_tb), and the
-* first ph1 3.04 ns after run reaches the bridge, two ckp periods later than run reaches the clock gate
+* phases as the schematic clockgen gave them at tt before its phase gates were resized: 6.5 ps apart
+* at vdd/2 (clockgen_tb), and the first ph1 1.89 ns after run reaches the bridge with three wake
+* periods, plus the fourth period's 1.15 ns (3.04 ns, by that sum and not measured)
 .param tedge=50p tgap=6.5p
 .param trun=2n tph1={trun+3.04n} tph3={tph1+tlo/2}
 * sequencer clock to code after lo_clk, and ph3 to the rf switch gates once the driver rail is up

@@ -139,7 +139,7 @@ xgn_fn enable_n rxn gate_n_store vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.
 xgn_fp enable_n rxn_b gate_n_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * clock-gate latch for ckp, transparent while rxp is low, so ph2 follows ph1
-* twice the other latches: gate_p_store_b also stops both receivers, and enable_p must be set within
+* two to three times the other latches: gate_p_store_b also stops both receivers, and enable_p must be set within
 * the window that rxp's delay leaves before the next ckp rise
 xgp_tn enable_n rxp_b gate_p_store vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xgp_tp enable_n rxp gate_p_store vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
@@ -198,7 +198,8 @@ xlq_fp q_b clk_p q_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=
 * phase gates
 * ph1 = clk_n.q, ph2 = clk_p.i, ph3 = clk_n.q_b, ph4 = clk_p.i_b
 * two thirds of the first sizes (nand pmos 4.5 um, output pmos 12 um), which cuts about 0.15 mW of the
-* drawn clockgen's power at tt, with the same ratios and so the same dead gap on the schematic
+* drawn clockgen's power at tt, with the same ratios, so the block bench's dead gap stays near its old
+* value (9.7 against 8.3 ps at tt); in place the gap at the rf gates fell (doc/design_notes.md)
 * output nmos 2.7 um with its tie-high device at 8 um in 4 um fingers (2.7 um fingers meet a kit model
 * bin whose mobility turns negative at ff and 85 C)
 * data device 4 um, so that the clock device alone times each edge
