@@ -405,7 +405,10 @@ Three changes to clockgen, each found with hand runs of `signoff sim signoff/clo
 - **Wake.** A plate makes about 2.5 ns after run reaches the bridge at ss_hot, and with one wake period the drawn clockgen's first RF switch turn-on came 0.19 to 0.29 ns before it. Two more latches hold the clock gate one more ckp period, the first ph1 now comes four ckp periods after the sampling edge, and every bench's wake timing moved by one period. The same hand runs read +1,407 ps at tt, +837 at ss_hot and +1,841 at ff_hot.
 - **Skew.** With clk_n and clk_p apart, the skew at the RF gates in clockgen_rf fell from 12.1 to 5.8 ps at tt (hand run of the new rows before the resizing), and the resized hand runs read 6.0, 2.1 and 3.9 ps at tt, ss_hot and ff_hot.
 
-Two failures were found on the way:
+These failures were found on the way:
+
+- A first try at shielding clk_n from clk_p with the vss bus line between them shorted q_b and enable_n to vss in LVS, since the fast row's metal2 tracks then crossed the vss line's taps at the drivers' rails. clk_p moved to the bus's far end instead.
+- The two rows' nwells came 0.6 µm apart across the gap between them, against the 1.27 µm rule (KLayout and Magic). One nwell now covers the gap.
 
 - Output stages at 5.4 µm in two fingers of 2.7 µm stopped the schematic at ff_hot: that width falls into a bin of the kit's nfet model whose mobility is negative at 85 C. The drawing folds fingers to 2.25 µm and did not show it. The tie-high devices stay at 8 µm in 4 µm fingers.
 - The block bench on the extraction at ss_cold, which clockgen.toml does not run, woke two ckp periods late. Stage 1 of the synchronizer missed the first pulse (its master's pmos stack and its slave were too slow for the drawn nodes), and run_int reached the first wake latch 50 ps after it closed. The enable inverter, stage 1's master stack, slave gate and output, the run driver's pmos and the ckp clock-gate latch are larger now, and the bench wakes in four periods at all four corners. At ss_cold the drawn clockgen still sets enable_p 0.24 ns after ckp rises, since rxp comes about 0.3 ns after ckp there, so the first clk_p pulse is cut short, the first ph2 lasts 0.24 ns and ph1 comes twice in the first LO cycle. The whole circuit keeps clockgen's schematic, which wakes cleanly at ss_cold.
