@@ -6,24 +6,25 @@
 xen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
-* receivers for the synchronizer and clock-gate latches
-* they stop once enable_p is set, because both latches then hold with their clock low.
+* receivers for the synchronizer and wake latches
+* they stop, with the clock-gate latches' own receivers, once enable_p is set (rx_stop), because every latch
+* then holds or passes a settled value.
 * ckp and ckn sit at the bottom of the stack, so a toggling pin moves no vdd charge in power-down.
 * five times the first sizes: the drawn rxp and rxp_b lines carry 30 to 40 fF, and the first pulse
 * after en, which the synchronizer must catch, lasts only a quarter ckp period. 5 um devices add 12 fF to each pin
 xrxp_pa rxp_b ckp vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xrxp_pb rxp_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xrxp_pc rxp_b gate_p_store_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xrxp_pc rxp_b rx_stop vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xrxp_na rxp_b en rxp_s vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrxp_nb rxp_s gate_p_store_b rxp_t vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrxp_nb rxp_s rx_stop rxp_t vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrxp_nc rxp_t ckp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrxp_ip rxp rxp_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xrxp_in rxp rxp_b vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xrxn_pa rxn_b ckn vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xrxn_pb rxn_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xrxn_pc rxn_b gate_p_store_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xrxn_pc rxn_b rx_stop vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xrxn_na rxn_b en rxn_s vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrxn_nb rxn_s gate_p_store_b rxn_t vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrxn_nb rxn_s rx_stop rxn_t vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrxn_nc rxn_t ckn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrxn_ip rxn rxn_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xrxn_in rxn rxn_b vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
@@ -127,28 +128,61 @@ xwd_bn wake_d wake_d_store_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.
 xwd_fn wake_d rxp wake_d_store vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xwd_fp wake_d rxp_b wake_d_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
-* clock-gate latch for ckn, transparent while rxn is low
-* hold margin is the latch delay against ckp-ckn skew
-xgn_tn wake_d rxn_b gate_n_store vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xgn_tp wake_d rxn gate_n_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xgn_ap gate_n_store_b gate_n_store vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xgn_an gate_n_store_b gate_n_store vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xgn_bp enable_n gate_n_store_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xgn_bn enable_n gate_n_store_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xgn_fn enable_n rxn gate_n_store vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xgn_fp enable_n rxn_b gate_n_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* clock-gate latches, each transparent while its own receiver's output is low and each latching the
+* inverse of its data, so that one inverter sets its enable. An enable must be set in what is left of its
+* clock's low half (0.58 ns) after the latch's delay: the shared receivers, which clock the synchronizer and
+* the wake latches, switch 0.2 to 0.33 ns after their pin at ss_cold, and behind them the drawn latches with
+* two inverters each set enable_n 0.1 ns after ckn rose and enable_p 0.24 ns after ckp rose
 
-* clock-gate latch for ckp, transparent while rxp is low, so ph2 follows ph1
-* two to three times the other latches: gate_p_store_b also stops both receivers, and enable_p must be set within
-* the window that rxp's delay leaves before the next ckp rise
-xgp_tn enable_n rxp_b gate_p_store vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xgp_tp enable_n rxp gate_p_store vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xgp_ap gate_p_store_b gate_p_store vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgp_an gate_p_store_b gate_p_store vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgp_bp enable_p gate_p_store_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgp_bn enable_p gate_p_store_b vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xgp_fn enable_p rxp gate_p_store vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xgp_fp enable_p rxp_b gate_p_store vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* clock-gate latch for ckn, transparent while rgn is low; hold margin is the latch delay against ckp-ckn skew
+* the nmos passes wake's falling wake_d_store_b as soon as rgn_b rises
+xgn_tn wake_d_store_b rgn_b gate_n_store vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xgn_tp wake_d_store_b rgn gate_n_store vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* enable_n drives the ckn gate and its crossing line, pmos at l 0.18 because it is off in power-down
+xgn_bp enable_n gate_n_store vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgn_bn enable_n gate_n_store vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* keeper through an inverter that also drives the ckp gate latch's data, which must be a driven node:
+* with gate_n_store there, opening the ckp gate latch shared its charge and held both nodes near 0.6 V.
+* the keeper's pass gate is minimum size, so that the opening pass gate wins at once
+xgn_ap gate_n_fb enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgn_an gate_n_fb enable_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgn_fn gate_n_fb rgn gate_n_store vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn_fp gate_n_fb rgn_b gate_n_store vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* clock-gate latch for ckp, transparent while rgp is low, so ph2 follows ph1
+* the nmos passes enable's falling gate_n_fb as soon as rgp_b rises
+xgp_tn gate_n_fb rgp_b gate_p_store vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xgp_tp gate_n_fb rgp gate_p_store vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xgp_bp enable_p gate_p_store vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgp_bn enable_p gate_p_store vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* keeper, minimum size throughout: it drives nothing else, and the opening pass gate must win at once
+xgp_ap gate_p_fb enable_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp_an gate_p_fb enable_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp_fn gate_p_fb rgp gate_p_store vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp_fp gate_p_fb rgp_b gate_p_store vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the stop of all four receivers, low once enable_p is set; off the timing path, so minimum size
+xgp_sp rx_stop enable_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xgp_sn rx_stop enable_p vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* receivers of the two clock-gate latches alone, for 6 um of gates each: the shared receivers' cell with the
+* nmos stack and output at a third of their size, the pmos on the pin at its full 4.2 um because its rise
+* opens the latch, the pin at the bottom of the stack, and an hvt output pmos, off in power-down
+xrgn_pa rgn_b ckn vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xrgn_pb rgn_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrgn_pc rgn_b rx_stop vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrgn_na rgn_b en rgn_s vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+xrgn_nb rgn_s rx_stop rgn_t vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+xrgn_nc rgn_t ckn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+xrgn_ip rgn rgn_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xrgn_in rgn rgn_b vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xrgp_pa rgp_b ckp vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xrgp_pb rgp_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrgp_pc rgp_b rx_stop vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrgp_na rgp_b en rgp_s vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+xrgp_nb rgp_s rx_stop rgp_t vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+xrgp_nc rgp_t ckp vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+xrgp_ip rgp rgp_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xrgp_in rgp rgp_b vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * gated clocks
 * these edges alone time the phases. the wide enable and tie-high devices put one stack in the path

@@ -366,9 +366,10 @@ def jog(cell, bus, stack, end, y):
     rect(cell, "m4", bus - 0.2, y - 0.17, stack + 0.2, y + 0.17)
 
 
-# the slow row: synchronizer, wake and clock-gate latches with their receivers, each receiver between
-# the latches it clocks, and the run drivers; all of it is still once the clock gates are open
-SLOW = ["en", "s1", "s2", "rxp", "wb", "wd", "gp", "rxn", "gn", "wa", "wc", "run", "runb", "runo"]
+# the slow row: synchronizer, wake and clock-gate latches with their receivers, each shared receiver between
+# the latches it clocks, the run drivers, and the clock-gate latches last, beside the fast row that their
+# enables cross to; all of it is still once the clock gates are open
+SLOW = ["en", "s1", "s2", "rxp", "wb", "wd", "wa", "rxn", "wc", "run", "runb", "runo", "rgn", "gn", "gp", "rgp"]
 # the fast row: gated clocks, divider and lo_clk, which toggle for as long as run is high. They sit in a
 # row of their own, whose short channel keeps their pins' stubs and tracks short
 FAST = ["ckn", "ckp", "li", "lq", "lo", "lh"]

@@ -140,7 +140,7 @@ capbank is drawn by layout/capbank.py (`make capbank-plot`). Each path is an arr
 
 ![capbank layout](capbank_layout.png)
 
-clockgen is drawn by layout/clockgen.py (`make clockgen-plot`) as one logic row with the phase driver cell placed four times beside it, so that the four phases see the same driver, load and output wiring and differ only by the divider's I and Q. Its outputs leave in the bridge's line order. The drawing is 187 by 67 µm (12,607 µm²). Both capbank and clockgen have zero DRC errors in the kit's KLayout deck and in Magic and match their schematics in LVS. The whole circuit simulates capbank from its extraction, and clockgen still from its schematic (see Open items).
+clockgen is drawn by layout/clockgen.py (`make clockgen-plot`) as two logic rows with the phase driver cell placed four times beside them, so that the four phases see the same driver, load and output wiring and differ only by the divider's I and Q. The slow row holds the synchronizer, the wake latches, the run drivers and, at its end, the two clock-gate latches with their own receivers. The short fast row holds the gated clocks, the divider and lo_clk. Its outputs leave in the bridge's line order. The drawing is 228.2 by 66.3 µm (15,128 µm², signoff's clockgen.area_um2). Both capbank and clockgen have zero DRC errors in the kit's KLayout deck and in Magic and match their schematics in LVS. The whole circuit simulates capbank from its extraction, and clockgen still from its schematic, because with the drawn clockgen the whole circuit's CW and orthogonal rejection miss their rows at ss_hot (see Open items).
 
 ![clockgen layout](clockgen_layout.png)
 

@@ -413,6 +413,50 @@ These failures were found on the way:
 - Output stages at 5.4 µm in two fingers of 2.7 µm stopped the schematic at ff_hot: that width falls into a bin of the kit's nfet model whose mobility is negative at 85 C. The drawing folds fingers to 2.25 µm and did not show it. The tie-high devices stay at 8 µm in 4 µm fingers.
 - The block bench on the extraction at ss_cold, which clockgen.toml does not run, woke two ckp periods late. Stage 1 of the synchronizer missed the first pulse (its master's pmos stack and its slave were too slow for the drawn nodes), and run_int reached the first wake latch 50 ps after it closed. The enable inverter, stage 1's master stack, slave gate and output, the run driver's pmos and the ckp clock-gate latch are larger now, and the bench wakes in four periods at all four corners. At ss_cold the drawn clockgen still sets enable_p 0.24 ns after ckp rises, since rxp comes about 0.3 ns after ckp there, so the first clk_p pulse is cut short, the first ph2 lasts 0.24 ns and ph1 comes twice in the first LO cycle. The whole circuit keeps clockgen's schematic, which wakes cleanly at ss_cold.
 
-With the tie-high devices first at two thirds as well (5.4 µm in 2.7 µm fingers, folded in the drawing), hand runs of clockgen_rf read a dead gap at the RF gates of 20.8 ps at tt, 12.3 ps at ss_hot and -4.8 ps at ff_hot, and 10.16 dB of CW rejection at ss_hot. With them back at 8 µm the output falls sooner, and a hand run at ss_hot read 38.9 ps of gap, 13.4 ps of overlap, 1.4 ps of skew, +917 ps of wake make margin, 1.61 mW and 10.39 dB. A weaker output pmos (6 µm against 3.6 µm of nmos) gave the drawn block bench 55 ps of gap at tt and 36 ps at ff_hot, but moved the schematic's gap from 10 to 32 ps at tt, so it was not taken while the whole circuit runs on the schematic.
+With the tie-high devices first at two thirds as well (5.4 µm in 2.7 µm fingers, folded in the drawing), hand runs of clockgen_rf read a dead gap at the RF gates of 20.8 ps at tt, 12.3 ps at ss_hot and -4.8 ps at ff_hot, and 10.16 dB of CW rejection at ss_hot. With them back at 8 µm the output falls sooner, and a hand run at ss_hot read 38.9 ps of gap, 13.4 ps of overlap, 1.4 ps of skew, +917 ps of wake make margin, 1.61 mW and 10.39 dB. A weaker output pmos (6 µm against 3.6 µm of nmos) gave the drawn block bench 55 ps of gap at tt and 36 ps at ff_hot, but moved the schematic's gap from 10 to 32 ps at tt, so it was not taken while the whole circuit runs on the schematic. With the whole circuit on the drawn clockgen, a hand run of clockgen_rf at ff_hot with that output (after the clock-gate repair below) read 90.9 ps of gap and -46.5 ps of overlap, but 11.28 dB of CW rejection against 12.89 dB with the committed output, since the phases' on-time shrinks with the gap. It was not taken.
 
 In the fresh-clone CI run of 6de3b38 the drawn clockgen in clockgen_rf reads 12.69, 10.39 and 12.89 dB of CW rejection at tt, ss_hot and ff_hot, 1.84, 1.61 and 2.10 mW, a wake make margin of +1,469, +917 and +1,888 ps, a skew of 6.9, 1.4 and 4.5 ps, and a gap of 39.2, 38.9 and 8.9 ps, so only its gap at ff_hot and its skew at tt miss their budgets there. In the whole circuit, on clockgen's resized schematic, the power row reads 7.30 mW (7.49 before) with clockgen at 1.28 mW in place, CW rejection 12.48, 11.67, 10.61 and 12.55 dB, and the wake make margin +1,794 to +2,304 ps. The schematic's smaller output inverters left the gap at the RF gates at 23.0, 52.8, 12.7 and 4.9 ps at tt, ss_cold, ss_hot and ff_hot (28.9 to 42.3 ps before, at least 21.5 ps) and the skew at 11.0, 17.9, 12.2 and 7.5 ps: into about 135 fF a phase their edges are slower, so the unequal phase loads of the bridge and the output's rise against fall show more than in the block bench, whose 25 fF loads gave the schematic the same gap as before. The model puts the overlap's cost at 0.062 dB at ff_hot, under the 0.1 dB that calls for a repair. The next step is dummy loads on ph1 and ph4 and an output pmos to nmos ratio chosen on the in-place gap rather than the block bench's.
+
+## The drawn clock gates at ss_cold
+
+In the block bench on the drawn clockgen's extraction at ss_cold (`benches/blocks/clockgen_tb.sp`, hand runs), the clock-gate latch for ckp set enable_p 0.24 ns after ckp rose, so the first clk_p pulse was cut short. Probing the nodes showed the same fault, smaller, on the ckn side: enable_n came 0.1 ns after ckn rose, and the first ph1 lasted 410 ps instead of about 540. Each enable must be set within the clock's low half, 0.58 ns, after the latch opens. The latches took their clock from the shared receivers, which clock eight latches over 30 to 40 fF of drawn line and switch 0.2 to 0.33 ns after their pin there. Each latch then drove its enable through two inverters, the first of which also carried the stop of both receivers (14 µm of gates).
+
+- A separate inverter for the receivers' stop alone left enable_p 0.2 ns late.
+- A faster shared receiver (its pin pmos and output nmos doubled) brought rxp's fall 0.14 ns earlier. But it shortened the synchronizer's first pulse after en to 0.14 ns, and stage 1 missed it. It was not kept.
+- Each clock-gate latch now has a small receiver of its own on its pin. It latches the inverse of its data, so one inverter sets its enable, and its keeper is minimum size, so that the opening pass gate wins at once. The clock-gate latches sit at the end of the slow row, beside the fast row that their enables cross to.
+- A first cut of this took the ckn gate latch's store node as the ckp gate latch's data. Opening the ckp gate latch then shared its charge with that undriven node and held both near 0.6 V, so enable_p came later than before. The data is now the ckn gate latch's keeper inverter output, which is driven.
+
+With these changes, the block bench at ss_cold sets enable_n 0.24 ns before ckn rises and enable_p 0.28 ns before ckp rises. The first ph1 lasts 541 ps at ss_cold (410 before) and 543 ps at ss_hot (506 before). The first ph1 still comes four ckp periods after the sampling edge at all four corners, and the steady-state gap, overlap and power of the bench moved by less than 1 ps and 0.001 mW. DRC and LVS of the regenerated layout are clean. The block grew from 209.7 x 66.3 µm (13,896 µm²) to 228.2 x 66.3 µm (15,128 µm²).
+
+## The drawn clockgen in the whole circuit
+
+With the clock gates repaired, a hand run of `signoff run signoff/olesift.toml` on the same tree, with clockgen's layout key added so that every whole-circuit bench simulated clockgen's extraction, passed 13 of its 16 spec items. The three rows it missed are all at ss_hot:
+
+- function_corners and cw_rejection: 9.86 dB, against 10.
+- orthogonal_rejection: 9.82 dB, against 10.
+
+The CI run of 6de3b38, with the schematic, read 10.61 and 10.72 dB there. The run's other figures with the drawn clockgen:
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| CW rejection (rf, dB) | 12.56 | 10.47 | 9.86 | 12.76 |
+| orthogonal rejection (dB) | 12.31 | 10.42 | 9.82 | 12.51 |
+| gap at VDD/2, RF gates (ps) | 39.1 | 81.9 | 37.7 | 9.6 |
+| overlap above 0.5 V (ps) | 6.9 | -35.4 | 14.4 | 37.1 |
+| skew (ps) | 6.0 | 11.0 | 2.6 | 3.5 |
+| wake make margin (ps) | +1,942 | +1,315 | +1,479 | +2,103 |
+| clockgen in place (mW) | 1.86 | 1.58 | 1.63 | 2.12 |
+
+- The power row read 7.88 mW at tt, against 8.
+- Power-down current read 2.05 µA.
+- The test readings were 1.95 to 4.88 mV.
+- The phase margin was at least 65.1 degrees.
+
+The plate make and break margins were within 10 ps of the schematic's at ss_hot (352 and 796 ps, against 346 and 760). The model's CW rejection at ss_hot fell with the transistors' (9.56 dB, against 10.61 with the schematic). The plain difference is the shape of the phases: the drawn phases reach the RF gates with 37.7 ps of gap at ss_hot, against 12.7 ps for the schematic.
+
+- A weaker output pmos widened the gap to 90.9 ps at ff_hot and cost 1.6 dB in clockgen_rf (see "The drawn clockgen's power, wake and skew"), so a wider gap costs rejection.
+- Yet in clockgen_rf at ss_hot, with capbank's schematic and the code from a bench source, the drawn clockgen's 38.7 ps read 10.38 dB, against 10.47 dB for bridge_rf with 6.5 ps of ideal phase gap.
+
+So the cost of the gap may depend on the drawn capbank or on the code's timing from the sequencer, and that is not yet found.
+
+The block bench at ss_hot shows two differences between the drawn clockgen and its schematic: 44.7 ps of gap against 15.2, and lo_clk 117 ps after ph3 against 43. The whole circuit therefore keeps clockgen's schematic. This is the first recorded attempt at the drawn clockgen in the whole circuit, and signoff/pending keeps it open. The next step is to narrow the drawn gap at the slow corners: the phases' rise comes through two nmos stacks and two pmos at l 0.18, and their fall through two single pmos and two nmos stacks, so the two edges' delays part at low overdrive.
