@@ -42,30 +42,30 @@ Row k at chip n is (-1)^popcount(k AND n), and the code pin is 1 for a +1 chip, 
 
 ## Performance
 
-Rows at 433.92 MHz from 50 Ω with the receiver input model, on the extracted bridge and capbank (drawn wiring resistance on the kit's metal and via models) with clockgen and every other block as transistors. Each figure is the worst of its corner's runs, all from the fresh-clone CI run of 6de3b38. The model rows come from the model that the rf bench runs at each corner from its own block runs.
+Rows at 433.92 MHz from 50 Ω with the receiver input model, on the extracted bridge and capbank (drawn wiring resistance on the kit's metal and via models) with clockgen and every other block as transistors. Each figure is the worst of its corner's runs, all from the fresh-clone CI run of 833aaca. The model rows come from the model that the rf bench runs at each corner from its own block runs.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| CW rejection against code A (dB) | >= 10 | 12.48 | 11.67 | 10.61 | 12.55 |
-| insertion loss of code A (dB) | <= 4.5 | 2.26 | 1.82 | 2.00 | 2.52 |
-| rejection of code C through filter B (dB) | >= 10 | 12.54 | 11.72 | 10.72 | 12.44 |
+| CW rejection against code A (dB) | >= 10 | 12.48 | 11.62 | 10.61 | 12.56 |
+| insertion loss of code A (dB) | <= 4.5 | 2.26 | 1.84 | 2.00 | 2.52 |
+| rejection of code C through filter B (dB) | >= 10 | 12.53 | 11.72 | 10.72 | 12.45 |
 | enable to within 1 dB of the settled matched amplitude (ns) | <= 400 | 117.2 | 126.5 | 126.5 | 98.8 |
 | power with code B (mW) | <= 8 | 7.30 | | | |
 | power with code B, bounded by no row (mW) | | | 6.23 | 6.46 | 8.61 |
-| power-down current (µA) | <= 5 | | | | 2.16 |
-| test-mode reading against its level, 6 mismatch samples (mV) | <= 15 | 3.76 | 3.49 | 3.64 | 4.38 |
+| power-down current (µA) | <= 5 | | | | 2.44 |
+| test-mode reading against its level, 6 mismatch samples (mV) | <= 15 | 4.14 | 3.90 | 4.02 | 4.83 |
 | testbuf phase margin into the tester pin (degrees) | >= 50 | 69.5 | 73.0 | 73.8 | 65.1 |
 | CW rejection of the bridge alone, ideal phases (dB) | >= 10 | 12.54 | | 10.47 | 12.50 |
 | CW rejection with the drawn capbank alone, ideal phases (dB) | >= 10 | 12.39 | | 10.26 | 12.38 |
-| CW rejection with the drawn clockgen alone (dB) | >= 10 | 12.69 | | 10.39 | 12.89 |
-| model CW rejection (dB) | | 12.81 | 10.85 | 10.61 | 13.40 |
-| model against transistors on CW rejection (dB) | <= 1.5 | 0.33 | 0.83 | 0.00 | 0.84 |
-| model CW rejection with the low MIM value (dB) | | 12.62 | 10.67 | 10.44 | 13.40 |
+| CW rejection with the drawn clockgen alone (dB) | >= 10 | 12.70 | | 10.38 | 12.89 |
+| model CW rejection (dB) | | 12.81 | 10.84 | 10.62 | 13.41 |
+| model against transistors on CW rejection (dB) | <= 1.5 | 0.33 | 0.78 | 0.01 | 0.85 |
+| model CW rejection with the low MIM value (dB) | | 12.62 | 10.66 | 10.45 | 13.41 |
 | model noise figure, estimate (dB) | <= 6 (stretch) | 1.20 | 0.94 | 1.06 | 1.44 |
 
-Adjacent RF gates are 23.0, 52.8, 12.7 and 4.9 ps apart at VDD/2 at tt, ss_cold, ss_hot and ff_hot, against a budget of 20 ps at tt and 15 ps elsewhere, so the budget is missed at ss_hot and ff_hot, and overlap above 0.5 V, where the RF switch starts to conduct, by 22.7, -5.3, 39.8 and 42.0 ps against the 10 ps budget. Removing the overlap from the model's measured gate conductance moves its CW rejection by at most 0.062 dB (ff_hot), since a switch with 0.5 to 1 V on its gate conducts little, so the overlap costs less than the 0.1 dB that would call for a repair. The skew between paths at the RF gates is 11.0 ps at tt against 5 ps, and 17.9, 12.2 and 7.5 ps at the other corners against 10 ps. Both moved the wrong way when clockgen's phase gates were cut to two thirds for power (the design notes give the cause and the next step). After a wake every path's plate is made 1,794 ps (ss_cold) to 2,304 ps (ff_hot) before its first RF switch turns on.
+Adjacent RF gates are 22.8, 51.3, 13.6 and 4.6 ps apart at VDD/2 at tt, ss_cold, ss_hot and ff_hot, against a budget of 20 ps at tt and 15 ps elsewhere, so the budget is missed at ss_hot and ff_hot, and overlap above 0.5 V, where the RF switch starts to conduct, by 22.9, -3.4, 39.1 and 42.2 ps against the 10 ps budget. Removing the overlap from the model's measured gate conductance moves its CW rejection by at most 0.067 dB (ff_hot), since a switch with 0.5 to 1 V on its gate conducts little, so the overlap costs less than the 0.1 dB that would call for a repair. The skew between paths at the RF gates is 10.6 ps at tt against 5 ps, and 18.0, 12.1 and 7.7 ps at the other corners against 10 ps. Both moved the wrong way when clockgen's phase gates were cut to two thirds for power (the design notes give the cause and the next step). After a wake every path's plate is made 1,806 ps (ss_cold) to 2,312 ps (ff_hot) before its first RF switch turns on.
 
-The model's insertion loss is 0.8 to 1.0 dB below the transistors', since it does not carry the plates' parasitic capacitance. It does carry the charge that a plate switch injects at each swap (design review R23): in its bridge run the plates of every path swap twice each way with rf left open, both plates dip to about -64 mV at tt while they float, and the path's voltage v_a - v_b steps by about 0.85 mV at each swap, so that the plate facing rf always ends that much lower. Over the corners the step is 0.79 mV (ss_cold), 0.86 mV (ss_hot) and 0.98 mV (ff_hot), and the dip -63, -63 and -62 mV. The dip is about half of what it was with capbank's schematic (-107 to -118 mV), since capbank's extraction puts more capacitance from each plate to the substrate. In hand runs of the model at the four corners the steps moved its CW rejection by less than 0.001 dB. The slow corners carry the kit's high MIM value, and with the low value at ss_hot the model's CW rejection falls from 10.61 to 10.44 dB (design review R12). Capacitor mismatch costs nothing measurable: the kit's matching figure gives 10.5 ppm for a path's 220 units, and the worst of three patterns at 3 sigma moves the rejection by less than 0.0001 dB. The noise figure is a model estimate, because ngspice has no periodic noise analysis. It folds the AC noise of a conducting path and of rfbias at fLO into the shunt impedance that the model's own insertion loss implies, and it does not carry the receiver's own noise. At tt with six fixed-seed mismatch samples, bridge_rf reads 12.45 to 12.67 dB (`make bridge-mismatch`).
+The model's insertion loss is 0.8 to 1.0 dB below the transistors', since it does not carry the plates' parasitic capacitance. It does carry the charge that a plate switch injects at each swap (design review R23): in its bridge run the plates of every path swap twice each way with rf left open, both plates dip to about -64 mV at tt while they float, and the path's voltage v_a - v_b steps by about 0.85 mV at each swap, so that the plate facing rf always ends that much lower. Over the corners the step is 0.79 mV (ss_cold), 0.86 mV (ss_hot) and 0.98 mV (ff_hot), and the dip -63, -63 and -62 mV. The dip is about half of what it was with capbank's schematic (-107 to -118 mV), since capbank's extraction puts more capacitance from each plate to the substrate. In hand runs of the model at the four corners the steps moved its CW rejection by less than 0.001 dB. The slow corners carry the kit's high MIM value, and with the low value at ss_hot the model's CW rejection falls from 10.62 to 10.45 dB (design review R12). Capacitor mismatch costs nothing measurable: the kit's matching figure gives 10.5 ppm for a path's 220 units, and the worst of three patterns at 3 sigma moves the rejection by less than 0.0001 dB. The noise figure is a model estimate, because ngspice has no periodic noise analysis. It folds the AC noise of a conducting path and of rfbias at fLO into the shunt impedance that the model's own insertion loss implies, and it does not carry the receiver's own noise. At tt with six fixed-seed mismatch samples, bridge_rf reads 12.45 to 12.67 dB (`make bridge-mismatch`).
 
 The whole IP draws 7.30 mW at tt with code B, the code that swaps the plates most often, and 8.61 mW at ff_hot. Measured in place through a 0 V source in each block's supply, clockgen takes 1.28 mW at tt, the sequencer 0.22 mW and the bridge 5.80 mW. About 0.6 mW of clockgen's share charges the bridge's phase inputs and its own phase wiring, about 135 fF a phase. Charging the four RF switch gates once per LO cycle takes P = N Cg VDD² fLO = 2.40 mW at tt, from the gate capacitance of the model's block run.
 
@@ -89,12 +89,12 @@ en is sampled on a falling edge of ckp. An en edge that arrives too close ahead 
 
 | corner | en offset after the ckp rise (ps) | ahead of the ckp fall (ps) | window width (ps) | first ph1 after the ckp rise, en earlier (ckp periods) |
 |---|---|---|---|---|
-| tt | 495.4 | 80.7 | below 0.6 | 4.67 |
-| ss_cold | 476.8 | 99.3 | below 0.6 | 4.71 |
-| ss_hot | 468.4 | 107.7 | below 0.6 | 4.72 |
-| ff_hot | 497.7 | 78.5 | below 0.6 | 4.65 |
+| tt | 504.4 | 71.7 | below 0.6 | 4.67 |
+| ss_cold | 488.1 | 88.1 | below 0.6 | 4.71 |
+| ss_hot | 480.2 | 95.9 | below 0.6 | 4.72 |
+| ff_hot | 505.5 | 70.6 | below 0.6 | 4.65 |
 
-An en edge placed a quarter of a ckp period after a rising edge, as in the rf bench, clears the window by at least 180 ps (ss_hot).
+An en edge placed a quarter of a ckp period after a rising edge, as in the rf bench, clears the window by at least 192 ps (ss_hot).
 
 A late sample costs no timing inside the filter. The sequencer runs from lo_clk and leaves reset with run, so the code timing above moves as a whole by one ckp period, which is half an LO cycle. It does cost alignment with the received chips. Each new chip then starts on the rise of ph3 half an LO cycle (1.15 ns at 433.92 MHz, an eighth of a chip) after the signal's own chip edge, and across every sign change of the code the paths integrate that half cycle with the wrong sign. The half-cycle shift of the phases costs nothing by itself, since each path then takes the place of the path two phases on with the carrier's sign reversed, so CW sees the same filter. Counted around the period, code A changes sign 8 times and codes B and C 12 times, and the loss rises in about that proportion. The model at tt gives the figures below with the phases and the code half an LO cycle late (`make records`, model from block runs with the extracted bridge).
 
@@ -104,7 +104,7 @@ A late sample costs no timing inside the filter. The sequencer runs from lo_clk 
 | B | 2.88 | 1.49 | 12.11 | 11.91 |
 | C | 2.88 | 1.49 | 12.11 | 11.91 |
 
-Every figure stays inside its limit at tt, with 1.91 dB of orthogonal rejection left at worst. Over the four corners the sampling point moves by 53 ps (449.8 to 502.7 ps after the rise), and an en edge inside that band can be taken by either fall, depending on the corner and the jitter. A receiver that times its chips from en and does not keep en out of the band will see the loss above on those wakes, about one in twenty when en is not synchronous with ckp.
+Every figure stays inside its limit at tt, with 1.91 dB of orthogonal rejection left at worst. Over the four corners the sampling point moves by 25 ps (480.2 to 505.5 ps after the rise, table above), and an en edge inside that band can be taken by either fall, depending on the corner and the jitter. A receiver that times its chips from en and does not keep en out of the band will see the loss above on those wakes, about one in 45 when en is not synchronous with ckp (25 ps of the 1,152 ps ckp period).
 
 ## Test mode
 
@@ -123,7 +123,7 @@ The testmode bench runs this procedure and then steps rf through 191, 197, 209 a
 
 ![every test-mode reading against its level, 24 runs](testmode_readings.png)
 
-The plot gives every reading of the 24 testmode runs in the same CI run against its level (`make testmode-plot`). The worst is 4.39 mV, at ff_hot.
+The plot gives every reading of the 24 testmode runs in the same CI run against its level (`make testmode-plot`). The worst is 4.83 mV, at ff_hot.
 
 ## Layout
 
@@ -174,4 +174,4 @@ The model's insertion loss is 0.8 to 1.0 dB below the transistors' at the corner
 
 ## Open items
 
-signoff/pending lists what is not met or not built. At this revision it holds the cells that are not yet drawn or assembled and the design review's findings that come with them, and one drawn block that the whole circuit does not use yet: clockgen's drawing meets its own row, and its power and first wake now fit, but at ss_cold, which its own configuration does not run, it sets its ckp clock gate after ckp has risen, so the first clk_p pulse is cut short and the first LO cycle after a wake is irregular (block bench on its extraction). The whole circuit keeps clockgen's schematic until that is repaired.
+signoff/pending lists what is not met or not built. At this revision it holds the cells that are not yet drawn or assembled and the design review's findings that come with them, and one drawn block that the whole circuit does not use yet: clockgen's drawing meets its own row, and its first LO cycle after a wake is now regular at ss_cold too (block bench on its extraction), but with it in place the whole circuit's CW and orthogonal rejection read 9.86 and 9.82 dB at ss_hot, against the rows' 10 dB (a hand run on the tree of 833aaca), and the power row 7.88 mW against 8. The whole circuit keeps clockgen's schematic until the drawn phases' gap at the slow corners is narrowed.

@@ -426,7 +426,7 @@ In the block bench on the drawn clockgen's extraction at ss_cold (`benches/block
 - Each clock-gate latch now has a small receiver of its own on its pin. It latches the inverse of its data, so one inverter sets its enable, and its keeper is minimum size, so that the opening pass gate wins at once. The clock-gate latches sit at the end of the slow row, beside the fast row that their enables cross to.
 - A first cut of this took the ckn gate latch's store node as the ckp gate latch's data. Opening the ckp gate latch then shared its charge with that undriven node and held both near 0.6 V, so enable_p came later than before. The data is now the ckn gate latch's keeper inverter output, which is driven.
 
-With these changes, the block bench at ss_cold sets enable_n 0.24 ns before ckn rises and enable_p 0.28 ns before ckp rises. The first ph1 lasts 541 ps at ss_cold (410 before) and 543 ps at ss_hot (506 before). The first ph1 still comes four ckp periods after the sampling edge at all four corners, and the steady-state gap, overlap and power of the bench moved by less than 1 ps and 0.001 mW. DRC and LVS of the regenerated layout are clean. The block grew from 209.7 x 66.3 µm (13,896 µm²) to 228.2 x 66.3 µm (15,128 µm²).
+With these changes, the block bench at ss_cold sets enable_n 0.24 ns before ckn rises and enable_p 0.28 ns before ckp rises. The first ph1 lasts 541 ps at ss_cold (410 before) and 543 ps at ss_hot (506 before). The first ph1 still comes four ckp periods after the sampling edge at all four corners, and the steady-state gap, overlap and power of the bench moved by less than 1 ps and 0.001 mW. DRC and LVS of the regenerated layout are clean. The block grew from 209.7 x 66.3 µm (13,896 µm²) to 228.2 x 66.3 µm (15,128 µm²). In the fresh-clone CI run of 833aaca the drawn clockgen in clockgen_rf reads 12.70, 10.38 and 12.89 dB of CW rejection at tt, ss_hot and ff_hot, with a wake make margin of +1,471, +887 and +1,884 ps. The whole circuit, on clockgen's schematic with the same changes, reads 12.48, 11.62, 10.61 and 12.56 dB at tt, ss_cold, ss_hot and ff_hot, with a wake make margin of +1,806 to +2,312 ps, within 0.05 dB and 20 ps of the run of 6de3b38.
 
 ## The drawn clockgen in the whole circuit
 
@@ -435,7 +435,7 @@ With the clock gates repaired, a hand run of `signoff run signoff/olesift.toml` 
 - function_corners and cw_rejection: 9.86 dB, against 10.
 - orthogonal_rejection: 9.82 dB, against 10.
 
-The CI run of 6de3b38, with the schematic, read 10.61 and 10.72 dB there. The run's other figures with the drawn clockgen:
+The CI runs of 6de3b38 and 833aaca, with the schematic, read 10.61 and 10.72 dB there. The run's other figures with the drawn clockgen:
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
