@@ -460,3 +460,14 @@ The plate make and break margins were within 10 ps of the schematic's at ss_hot 
 So the cost of the gap may depend on the drawn capbank or on the code's timing from the sequencer, and that is not yet found.
 
 The block bench at ss_hot shows two differences between the drawn clockgen and its schematic: 44.7 ps of gap against 15.2, and lo_clk 117 ps after ph3 against 43. The whole circuit therefore keeps clockgen's schematic. This is the first recorded attempt at the drawn clockgen in the whole circuit, and signoff/pending keeps it open. The next step is to narrow the drawn gap at the slow corners: the phases' rise comes through two nmos stacks and two pmos at l 0.18, and their fall through two single pmos and two nmos stacks, so the two edges' delays part at low overdrive.
+
+A second attempt was made in hand runs after the CI run of 833aaca. The drawn clockgen took three output-inverter sizes, each on all four phase drivers, and each size was run through `signoff sim signoff/olesift.toml rf --corner ss_hot` with clockgen's layout key. Only ss_hot was run, so the other corners, the power row and orthogonal_rejection are not known for these sizes.
+
+| output inverter (pmos, nmos) | block bench gap at ss_hot (ps) | CW rejection (dB) | insertion loss (dB) |
+|---|---|---|---|
+| 8, 2.7 (the committed sizes) | 44.7 | 9.86 | 1.92 |
+| 8, 2.0 | 30.6 | 10.54 | 2.67 |
+| 10, 2.7 | 31.3 | 10.65 | 2.43 |
+| 9, 2.2 | 30.2 | 10.63 | 2.70 |
+
+The block bench gap comes from `benches/blocks/clockgen_tb.sp` on each extraction. All three sizes meet the 10 dB rows at ss_hot, so a narrower gap at the slow corners recovers the rejection. The insertion loss rose with it, while staying far inside its 4.5 dB row. The wider pmos adds power, about 0.02 mW in the block bench at tt. The next step is to run the whole configuration on one of these sizes.
