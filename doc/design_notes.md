@@ -470,4 +470,4 @@ A second attempt was made in hand runs after the CI run of 833aaca. The drawn cl
 | 10, 2.7 | 31.3 | 10.65 | 2.43 |
 | 9, 2.2 | 30.2 | 10.63 | 2.70 |
 
-The block bench gap comes from `benches/blocks/clockgen_tb.sp` on each extraction. All three sizes meet the 10 dB rows at ss_hot, so a narrower gap at the slow corners recovers the rejection. The insertion loss rose with it, while staying far inside its 4.5 dB row. The wider pmos adds power, about 0.02 mW in the block bench at tt. The next step is to run the whole configuration on one of these sizes.
+The block bench gap comes from `benches/blocks/clockgen_tb.sp` on each extraction. All three sizes meet the 10 dB rows at ss_hot, so a narrower gap at the slow corners recovers the rejection. The insertion loss rose with it, while staying far inside its 4.5 dB row. The wider pmos adds power, 0.026 mW in the block bench at tt (1.285 against 1.259 mW). The next step is to run the whole configuration on one of these sizes.
