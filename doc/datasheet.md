@@ -85,7 +85,7 @@ While en is low, ckp and ckn are blocked at the input receiver, run is low, ever
 
 While en is low both reset switches of each path discharge its capacitor in series. On the schematic the time constant is 16.5 ns at tt and 25.0 ns at ss_hot with signoff's corner models, and on capbank's extraction 18.0 and 27.0 ns. With the drawn switch wiring, which the capacitance-only extraction leaves out, it is estimated at 19 ns at tt and 28.5 ns at ss_hot. A sleep must therefore last at least 88 ns at tt and 131 ns at ss_hot to reset every path within 1%. The rf bench's sleep of 100 ns leaves about 3% of the voltage at ss_hot, which its wake figure includes.
 
-en is sampled on a falling edge of ckp. An en edge that arrives too close ahead of that fall is taken by the next one, and the first ph1, with every edge after it, then comes one ckp period later. The table gives the en offset at which this happens, counted from the rising ckp edge before it with both sources at half swing. It comes from `make wake-window`, which runs the schematic of clockgen alone at each corner with 25 fF on each phase, 20 fF on lo_clk and 150 fF on run, ckp and ckn at 867.84 MHz, and ckp, ckn and en from 50 Ω with 50 ps edges. The offset is bisected to 0.56 ps. Outside a band narrower than that, the first ph1 lies within 10 ps of one of its two slots, so in silicon the width of the window is set by the jitter of en against ckp rather than by clockgen.
+en is sampled on a falling edge of ckp. An en edge that arrives too close ahead of that fall is taken by the next one, and the first ph1, with every edge after it, then comes one ckp period later. The table gives the en offset at which this happens, counted from the rising ckp edge before it with both sources at half swing. It comes from `make wake-window`, run on the tree of 833aaca after its CI run, which runs the schematic of clockgen alone at each corner with 25 fF on each phase, 20 fF on lo_clk and 150 fF on run, ckp and ckn at 867.84 MHz, and ckp, ckn and en from 50 Ω with 50 ps edges. The offset is bisected to 0.56 ps. Outside a band narrower than that, the first ph1 lies within 10 ps of one of its two slots, so in silicon the width of the window is set by the jitter of en against ckp rather than by clockgen.
 
 | corner | en offset after the ckp rise (ps) | ahead of the ckp fall (ps) | window width (ps) | first ph1 after the ckp rise, en earlier (ckp periods) |
 |---|---|---|---|---|
