@@ -12,11 +12,13 @@ olesift orthogonal bench: filter code B against inputs B, C and A
 .param tgrid={ten+dph3+ddrive}
 .param tdelay={tgrid-floor(tgrid/tcode)*tcode}
 .param usea=0 useb=1 usec=0
+* the filter's code, as the code_sel pins: 1 and 0 select code b
+.param code_sel0=1 code_sel1=0
 
 * supply and pins, filter code b
 vsupply vdd 0 {vdd}
-vcs0 code_sel0 0 {vdd}
-vcs1 code_sel1 0 0
+vcs0 code_sel0 0 {vdd*code_sel0}
+vcs1 code_sel1 0 {vdd*code_sel1}
 vtest test_en 0 0
 vps0 path_sel0 0 0
 vps1 path_sel1 0 0
@@ -75,6 +77,8 @@ xdut rf ckp ckn en code_sel0 code_sel1 test_en path_sel0 path_sel1 tout vdd 0 ol
 .meas tran p_flo param='flo'
 .meas tran p_tgrid param='tgrid'
 .meas tran p_vdd param='vdd'
+.meas tran p_code_sel0 param='code_sel0'
+.meas tran p_code_sel1 param='code_sel1'
 
 .control
 set num_threads=1
@@ -91,6 +95,7 @@ wrdata orthogonal_gates.txt v(xdut.xbridge.xp1_ga) v(xdut.xbridge.xp1_gb) v(xdut
 + v(xdut.xbridge.xp2_ga) v(xdut.xbridge.xp2_gb) v(xdut.xbridge.xp2_gpa) v(xdut.xbridge.xp2_gpb)
 + v(xdut.xbridge.xp3_ga) v(xdut.xbridge.xp3_gb) v(xdut.xbridge.xp3_gpa) v(xdut.xbridge.xp3_gpb)
 + v(xdut.xbridge.xp4_ga) v(xdut.xbridge.xp4_gb) v(xdut.xbridge.xp4_gpa) v(xdut.xbridge.xp4_gpb)
+wrdata orthogonal_phases.txt v(xdut.ph1_b) v(xdut.ph2_b) v(xdut.ph3_b) v(xdut.ph4_b)
 alterparam useb=0
 alterparam usec=1
 reset

@@ -9,6 +9,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rfmeasure as rf  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import codes  # noqa: E402
+
 # gate voltage at which an rf switch starts to conduct
 CONDUCTION_THRESHOLD = 0.5
 
@@ -18,7 +21,7 @@ BLOCKS = ["clockgen", "sequencer", "bridge", "capbank", "test"]
 
 def parameters(log):
     found = {name: float(value) for name, value in re.findall(r"(?m)^p_(\w+)\s*=\s*([-+0-9.eE]+)", log)}
-    if missing := {"flo", "tgrid", "vdd"} - set(found):
+    if missing := {"flo", "tgrid", "vdd", "code_sel0", "code_sel1"} - set(found):
         raise rf.MeasureError(f"the run printed no {', '.join(sorted(missing))}")
     return found
 
@@ -48,6 +51,11 @@ def main():
         make, brake, swaps = rf.switch_margins(gates, vdd, grid)
         gap, overlap = rf.phase_gap_and_overlap(gates, vdd, CONDUCTION_THRESHOLD, start)
         skew = rf.phase_skew(gates, vdd, f_lo, start)
+
+        # the code each path applies, against the filter's own code on the chip grid of ph3
+        phases = rf.read_waveforms(folder / "orthogonal_phases.txt", [f"ph{path}" for path in range(1, 5)])
+        code_sel = int(round(values["code_sel0"])) + 2 * int(round(values["code_sel1"]))
+        slips, slipped = rf.code_slips(gates, phases, vdd, f_lo, codes.code_bits(codes.ROWS[code_sel]))
     except (rf.MeasureError, OSError, KeyError) as error:
         print(f"orthogonal post failed: {error}", file=sys.stderr)
         return 1
@@ -64,6 +72,9 @@ def main():
     print(f"phase_gap_ps = {gap * 1e12:.1f}")
     print(f"phase_overlap_ps = {overlap * 1e12:.1f}")
     print(f"phase_skew_ps = {skew * 1e12:.1f}")
+    print(f"code_slips = {slips}")
+    for path, count in slipped.items():
+        print(f"code_slips_path{path} = {count}")
     return 0
 
 

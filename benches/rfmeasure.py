@@ -303,3 +303,57 @@ def power_from_charge(time, charge, start, duration, vdd, farads):
         raise MeasureError("the power window lies outside the run")
     delivered = np.interp(start + duration, time, charge) - np.interp(start, time, charge)
     return float(vdd * delivered * farads / duration)
+
+
+# paths in the order in which they conduct within one LO cycle of the chip grid, which starts at a rise of ph3
+CYCLE_ORDER = (3, 4, 1, 2)
+
+
+def code_slips(gates, phases, vdd, f_lo, bits):
+    """Carrier cycles of the last whole code period in which a path's RF switch pulse does not serve the
+    plate that its chip's code bit asks for, and the slipped pulses of each path.
+
+    The chip grid comes from ph3 at the bridge: chip 0 starts at the first rise of ph3 through vdd/2 and
+    every fourth rise starts the next chip. A cycle runs from one ph3 rise to the next, and in it paths 3,
+    4, 1 and 2 conduct in that order. A path's pulse is what its ga and gb show above vdd/2 within half a
+    LO period after its own phase rises. A code bit of 1 asks for ga (rf to plate a, plate b grounded) and
+    a bit of 0 for gb; a pulse on the other gate, on both or on neither is a slip.
+
+    gates holds ga1 .. gb4 and phases ph1 .. ph4 as (time, value); bits is the selected code, chip 0 first.
+    """
+    if len(bits) != CODE_CHIPS or any(bit not in (0, 1) for bit in bits):
+        raise MeasureError(f"a code is {CODE_CHIPS} bits of 0 or 1, got {bits!r}")
+    names = [f"ph{path}" for path in range(1, 5)]
+    if missing := [name for name in names if name not in phases] + \
+            [f"{gate}{path}" for path in range(1, 5) for gate in ("ga", "gb") if f"{gate}{path}" not in gates]:
+        raise MeasureError(f"no waveform of {', '.join(missing)}")
+    half = 0.5 / f_lo
+    rises = {path: crossings(*phases[f"ph{path}"], vdd / 2) for path in range(1, 5)}
+    grid = rises[3]
+    end = min(phases["ph3"][0][-1], gates["ga1"][0][-1])
+
+    # whole cycles whose last pulse window (path 2's, a quarter period before the next ph3 rise) ends in the run
+    whole = [n for n in range(len(grid) - 1) if grid[n + 1] + half <= end]
+    if len(whole) < CHIP_CYCLES * CODE_CHIPS:
+        raise MeasureError(f"the run holds {len(whole)} whole cycles on the ph3 grid, short of a code period")
+    slipped_cycles = 0
+    slipped = {path: 0 for path in range(1, 5)}
+    for n in whole[-CHIP_CYCLES * CODE_CHIPS:]:
+        bit = bits[(n // CHIP_CYCLES) % CODE_CHIPS]
+        wrong = False
+        for path in CYCLE_ORDER:
+            inside = rises[path][(rises[path] >= grid[n]) & (rises[path] < grid[n + 1])]
+            if len(inside) != 1:
+                raise MeasureError(f"ph{path} rises {len(inside)} times in cycle {n} of the ph3 grid")
+            served = []
+            for gate in ("ga", "gb"):
+                time, value = gates[f"{gate}{path}"]
+                window = (time >= inside[0]) & (time <= inside[0] + half)
+                if not np.any(window):
+                    raise MeasureError(f"{gate}{path} has no point within half a period after ph{path} rises in cycle {n}")
+                served.append(bool(np.max(value[window]) > vdd / 2))
+            if served != [bit == 1, bit == 0]:
+                slipped[path] += 1
+                wrong = True
+        slipped_cycles += wrong
+    return slipped_cycles, slipped
