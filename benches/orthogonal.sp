@@ -88,6 +88,7 @@ save v(rf) v(rft) i(vsupply) i(v.xdut.vclock) i(v.xdut.vsequencer) i(v.xdut.vbri
 + v(xdut.xbridge.xp2_ga) v(xdut.xbridge.xp2_gb) v(xdut.xbridge.xp2_gpa) v(xdut.xbridge.xp2_gpb)
 + v(xdut.xbridge.xp3_ga) v(xdut.xbridge.xp3_gb) v(xdut.xbridge.xp3_gpa) v(xdut.xbridge.xp3_gpb)
 + v(xdut.xbridge.xp4_ga) v(xdut.xbridge.xp4_gb) v(xdut.xbridge.xp4_gpa) v(xdut.xbridge.xp4_gpb)
++ v(xdut.xbridge.ra) v(xdut.xbridge.rb)
 tran 5p 400n 0 25p
 wrdata orthogonal_b.txt v(rf) v(rft) i(vsupply)
 wrdata orthogonal_blocks.txt i(v.xdut.vclock) i(v.xdut.vsequencer) i(v.xdut.vbridge) i(v.xdut.vcapbank) i(v.xdut.vtest)
@@ -96,6 +97,7 @@ wrdata orthogonal_gates.txt v(xdut.xbridge.xp1_ga) v(xdut.xbridge.xp1_gb) v(xdut
 + v(xdut.xbridge.xp3_ga) v(xdut.xbridge.xp3_gb) v(xdut.xbridge.xp3_gpa) v(xdut.xbridge.xp3_gpb)
 + v(xdut.xbridge.xp4_ga) v(xdut.xbridge.xp4_gb) v(xdut.xbridge.xp4_gpa) v(xdut.xbridge.xp4_gpb)
 wrdata orthogonal_phases.txt v(xdut.ph1_b) v(xdut.ph2_b) v(xdut.ph3_b) v(xdut.ph4_b)
+wrdata orthogonal_retime.txt v(xdut.xbridge.ra) v(xdut.xbridge.rb)
 alterparam useb=0
 alterparam usec=1
 reset

@@ -56,6 +56,16 @@ def main():
         phases = rf.read_waveforms(folder / "orthogonal_phases.txt", [f"ph{path}" for path in range(1, 5)])
         code_sel = int(round(values["code_sel0"])) + 2 * int(round(values["code_sel1"]))
         slips, slipped = rf.code_slips(gates, phases, vdd, f_lo, codes.code_bits(codes.ROWS[code_sel]))
+
+        # setup and hold of the retimed code lines at the path flops over the last code period:
+        # ra is taken first by path 1 on ph2 and held by path 2 on ph3, rb by path 3 on ph4 and path 4 on ph1
+        lines = rf.read_waveforms(folder / "orthogonal_retime.txt", ["ra", "rb"])
+        rises = {name: rf.crossings(*wave, vdd / 2) for name, wave in phases.items()}
+        margins = {}
+        for line, take, keep in (("ra", "ph2", "ph3"), ("rb", "ph4", "ph1")):
+            time, value = lines[line]
+            settled = time >= start
+            margins[line] = rf.retime_margins(time[settled], value[settled], vdd, rises[take], rises[keep])
     except (rf.MeasureError, OSError, KeyError) as error:
         print(f"orthogonal post failed: {error}", file=sys.stderr)
         return 1
@@ -75,6 +85,11 @@ def main():
     print(f"code_slips = {slips}")
     for path, count in slipped.items():
         print(f"code_slips_path{path} = {count}")
+    print(f"code_setup_ps = {min(setup for setup, _ in margins.values()) * 1e12:.1f}")
+    print(f"code_hold_ps = {min(hold for _, hold in margins.values()) * 1e12:.1f}")
+    for line, (setup, hold) in margins.items():
+        print(f"code_setup_{line}_ps = {setup * 1e12:.1f}")
+        print(f"code_hold_{line}_ps = {hold * 1e12:.1f}")
     return 0
 
 

@@ -357,3 +357,28 @@ def code_slips(gates, phases, vdd, f_lo, bits):
                 wrong = True
         slipped_cycles += wrong
     return slipped_cycles, slipped
+
+
+def retime_margins(time, value, vdd, take, keep):
+    """Setup and hold of a retimed code line at the path flops that read it.
+
+    keep rises are the phase of the path that must still take the old code from the line, and take rises
+    that of the path that takes the new chip's code from it first. Each edge of the line through vdd/2
+    is held against the last keep rise before it and must come before the first take rise after that
+    keep rise; an edge that comes later reads a negative setup. Returns the least setup and the least
+    hold; an edge with no keep rise before it, or no take rise after that, is left out.
+    """
+    edges = np.sort(np.concatenate([crossings(time, value, vdd / 2, rising) for rising in (True, False)]))
+    take, keep = np.asarray(take), np.asarray(keep)
+    setup, hold = [], []
+    for edge in edges:
+        if not np.any(keep < edge):
+            continue
+        last_keep = keep[keep < edge][-1]
+        if not np.any(take > last_keep):
+            continue
+        setup.append(take[take > last_keep][0] - edge)
+        hold.append(edge - last_keep)
+    if not setup:
+        raise MeasureError("the code line has no edge between its phases")
+    return float(min(setup)), float(min(hold))

@@ -9,9 +9,10 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # code to the bridge's retime flops
-# rb sets the setup bound. It samples code on ph2, 0.75 of a cycle (1.667 ns)
-# after the launching edge, and ph2 is taken as matched to lo_clk within
-# 0.05 ns like ph3. Less that skew, rb's setup of 0.15 ns and 0.1 ns for the
+# rb sets the setup bound. It is a latch open while ph1 is high, and it
+# closes as ph1 falls with the rise of ph2, 0.75 of a cycle (1.667 ns) after
+# the launching edge; ph2 is taken as matched to lo_clk within 0.05 ns like
+# ph3. Less that skew, rb's setup of 0.15 ns and 0.1 ns for the
 # wire and the bridge's load, code must be at the pin 1.367 ns after lo_clk,
 # which gives -max = 2.222 - 1.367 = 0.855 ns.
 # ra sets the hold bound. It samples the previous code on the ph3 rise that

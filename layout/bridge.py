@@ -100,7 +100,8 @@ def keeper(name, row):
     return gate_cell(name, row, ["out", "vss"], None, [("set", 0, "R")], 1.0, 0)
 
 
-# code flop: six nand gates and two output inverters in one row, as bridge_dff in circuits/bridge.spice.
+# code flop: six nand gates and two output inverters in one row, as bridge_dff in circuits/bridge.spice,
+# and rb's latch of four, as bridge_latch.
 # Inputs on contact row 0 at a gate's left are the cell's pins, reached on metal2 from below (the
 # rail side); the other gate inputs and the outputs of the latch gates rise on metal2 to metal3
 # tracks above the vdd rail. Gate order, finger order and nets follow the schematic's instances.
@@ -119,21 +120,30 @@ FLOP_GATES = [  # instance, columns, fingers (net, contact row, pad side), outpu
     ("xoq", INV2, [("ib", 0, "L")] * 2, "q", 0.75, 1.5),
     ("xob", INV2, [("i", 0, "L")] * 2, "qb", 0.75, 1.5),
 ]
+# clk enters both input gates, at x1's right and x2's left, which face each other
+LATCH_GATES = [
+    ("x1", NAND2, [("d", 0, "L"), ("clk", 1, "R")], "sn", 0.84, 0.84),
+    ("x2", NAND2, [("clk", 0, "L"), ("sn", 1, "L")], "rn", 0.84, 0.84),
+    ("x3", NAND3, [("run", 0, "L"), ("sn", 1, "L"), ("ib", 0, "R")], "i", 1.26, 0.84),
+    ("x4", NAND2, [("i", 0, "L"), ("rn", 1, "R")], "ib", 0.84, 0.84),
+    ("xoq", INV2, [("ib", 0, "L")] * 2, "q", 0.75, 1.5),
+    ("xob", INV2, [("i", 0, "L")] * 2, "qb", 0.75, 1.5),
+]
 FLOP_PINS = ("d", "clk", "run", "q", "qb")
 FLOP_TRACK_Y = 5.5       # first track, above the vdd rail
 
 
-def flop_cell():
-    """Returns the flop cell, its width and its pins: a list of points on metal2 for each input
-    and output net, and the vdd rail's height."""
-    cell = gdstk.Cell("bridge_dff")
+def flop_cell(name="bridge_dff", gate_list=FLOP_GATES):
+    """Returns the flop (or latch) cell, its width and its pins: a list of points on metal2 for each
+    input and output net, and the vdd rail's height."""
+    cell = gdstk.Cell(name)
     row = FLOP_ROW
     x = 0.3
     drops = {}
     subcells = []
     pins = {net: [] for net in FLOP_PINS}
-    for name, (ncols, pcols), gates, out, wn, wp in FLOP_GATES:
-        gate = gate_cell("bridge_dff_" + name, row, ncols, pcols, gates, wn, wp)
+    for instance, (ncols, pcols), gates, out, wn, wp in gate_list:
+        gate = gate_cell(f"{name}_{instance}", row, ncols, pcols, gates, wn, wp)
         place(cell, gate["cell"], x, 0)
         seen = set()
         for net, level, side in gates:
@@ -430,7 +440,8 @@ def library():
     cells["keeper"] = keeper("bridge_keeper", row)
     cells["setinv"] = inverter("bridge_setinv", Row(2.0, 2.0), 8.0, 8.0, 4)
     cells["flop"] = flop_cell()
-    for sub in cells["flop"]["subcells"]:
+    cells["latch"] = flop_cell("bridge_latch", LATCH_GATES)
+    for sub in cells["flop"]["subcells"] + cells["latch"]["subcells"]:
         lib.add(sub)
     for name, value in cells.items():
         if isinstance(value, dict):
@@ -447,9 +458,9 @@ PATH_X = TRUNK_W / 2 - 2.0
 # clock of the path before) add up to within 3 um of the others
 LINE_Y = {"vsw": 6.5, "vdd": 5.5, "run": 4.5, "ra": 3.5, "set": 2.5, "ph2": 1.5, "ph1": 0.5, "ph3": -0.5, "ph4": -1.5,
           "rb": -2.5, "code": -3.5}
-# retime flops: ra on ph3 for paths 1 and 2 at the right of the trunk, rb on ph2 for paths 3 and 4
-# at its left; their vss rails run under the lowest lines, with the flops hanging below
-RETIME = [(20.0, "ph3", "ra"), (-44.0, "ph2", "rb")]
+# retime: the flop ra on ph3 for paths 1 and 2 at the right of the trunk, the latch rb on ph1 for
+# paths 3 and 4 at its left; their vss rails run under the lowest lines, with the cells hanging below
+RETIME = [(20.0, "ph3", "ra", "flop"), (-44.0, "ph1", "rb", "latch")]
 FLOP_RAIL_Y = -2.0
 PATHS = {  # phase, clock, x sign, y sign
     1: ("ph1", "ph2", 1, 1),
@@ -527,9 +538,9 @@ def top_cell(lib, cells, path, geometry):
         ("vdd", inverter_end + 1.0, ground + row.rail, "m1"),
     ]
 
-    flop = cells["flop"]
     rail = FLOP_RAIL_Y
-    for fx, clock, out in RETIME:
+    for fx, clock, out, kind in RETIME:
+        flop = cells[kind]
         place(cell, flop["cell"], fx, rail, flip=True)
         end = fx + flop["width"]
         # vss: the rail, then down beside the flop on metal1 to the ground plane, clear of the lines
@@ -548,6 +559,16 @@ def top_cell(lib, cells, path, geometry):
         # a short drop is as wide as its pads, so that no notch is left between them
         vwire(cell, "m3", x, ly, y, 0.5 if abs(ly - y) < 1.2 else 0.3)
         via(cell, x, y, layer, "m3")
+    # drops of one net closer than the metal3 spacing allows (the latch's two clk pins) are joined
+    # into one bar from over the line's vias to the nearer pin
+    for net, x, y, _ in drops:
+        for other, ox, oy, _ in drops:
+            if other == net and x < ox < x + 1.0:
+                ly = LINE_Y[net]
+                if ly > y:
+                    rect(cell, "m3", x - 0.15, max(y, oy), ox + 0.15, ly + 0.3)
+                else:
+                    rect(cell, "m3", x - 0.15, ly - 0.3, ox + 0.15, min(y, oy))
 
     # code enters on its own short line, between the two flops' inputs
     code_x = [x for net, x, _, _ in drops if net == "code"]

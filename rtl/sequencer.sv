@@ -56,8 +56,8 @@ module sequencer (
     // code flop
     // The flop holds code inverted, so that it is a reset flop, and one
     // inverter drives the pin. The kit's reset flop and the inverter reach
-    // the pin sooner than its set flop alone, which rb's ph2 sample needs
-    // at the slow corner.
+    // the pin sooner than its set flop alone, which rb needs at the slow
+    // corner before it closes at the end of ph1.
     logic [3:0] sign;
     logic       code_n;
 

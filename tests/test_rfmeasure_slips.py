@@ -127,3 +127,43 @@ def test_a_garbled_code_fails(bits):
     gates, phases = waves()
     with pytest.raises(rf.MeasureError, match="16 bits"):
         rf.code_slips(gates, phases, VDD, F_LO, bits)
+
+
+def line_and_phases(edge_delays, period=T):
+    """A retimed line that toggles after each of the given delays from successive keep rises (at whole
+    periods from 5 ns), and the take phase three quarters of a period after each keep rise."""
+    time = np.arange(0, 5e-9 + (len(edge_delays) + 2) * period, 1e-12)
+    keep = 5e-9 + period * np.arange(len(edge_delays) + 2)
+    take = keep + 0.75 * period
+    level = np.zeros_like(time)
+    for k, delay in enumerate(edge_delays):
+        level = np.where(time > keep[k] + delay, (k + 1) % 2, level)
+    return time, VDD * level, take, keep
+
+
+def test_retime_margins_of_a_known_line():
+    time, value, take, keep = line_and_phases([0.4e-9, 0.4e-9, 0.4e-9])
+    setup, hold = rf.retime_margins(time, value, VDD, take, keep)
+    assert setup == pytest.approx(0.75 * T - 0.4e-9, abs=3e-12)
+    assert hold == pytest.approx(0.4e-9, abs=3e-12)
+
+
+@pytest.mark.parametrize("delays", [[0.3e-9, 1.2e-9], [1.2e-9, 0.3e-9]])
+def test_retime_margins_pick_the_worst_edge_in_either_order(delays):
+    time, value, take, keep = line_and_phases(delays)
+    setup, hold = rf.retime_margins(time, value, VDD, take, keep)
+    assert setup == pytest.approx(0.75 * T - 1.2e-9, abs=3e-12)
+    assert hold == pytest.approx(0.3e-9, abs=3e-12)
+
+
+def test_a_line_past_its_take_phase_reads_a_negative_setup():
+    # the edge comes 0.2 ns after the take rise that should have taken it, not a period before the next
+    time, value, take, keep = line_and_phases([0.75 * T + 0.2e-9])
+    setup, _ = rf.retime_margins(time, value, VDD, take, keep)
+    assert setup == pytest.approx(-0.2e-9, abs=3e-12)
+
+
+def test_a_line_that_never_moves_fails():
+    time, value, take, keep = line_and_phases([])
+    with pytest.raises(rf.MeasureError, match="no edge"):
+        rf.retime_margins(time, np.zeros_like(time), VDD, take, keep)
