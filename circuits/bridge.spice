@@ -45,16 +45,22 @@ xob i qb vdd vss bridge_inv wn=1.5 wp=3
 .ends bridge_dff
 
 * latch of four nand gates, open while clk is high, q forced high while run is low
-* clk opens both input gates at once: rn takes clk alone when d is low, sn when d is high
+* clk reaches both input gates through two small inverters, so that its phase line carries 1.05 um of
+* gate instead of the latch's 3.36; rn takes ck alone when d is low, sn when d is high
 * the latch gates are the flop's sizes; q and qb come from the flop's inverters for the r line
+* dummy is a load of 3.78 um of gate, the clock gates of the flop that rb was on ph2, so that the
+* phase lines carry the loads they had
 * inputs listed in finger order, the first next to the output
-.subckt bridge_latch d clk run q qb vdd vss
-x1 d clk sn vdd vss bridge_nand2 wn=0.84 wp=0.84
-x2 clk sn rn vdd vss bridge_nand2 wn=0.84 wp=0.84
+.subckt bridge_latch d clk dummy run q qb vdd vss
+xk1 clk ck1 vdd vss bridge_inv wn=0.42 wp=0.63
+xk2 ck1 ck vdd vss bridge_inv wn=0.84 wp=1.26
+x1 d ck sn vdd vss bridge_nand2 wn=0.84 wp=0.84
+x2 ck sn rn vdd vss bridge_nand2 wn=0.84 wp=0.84
 x3 run sn ib i vdd vss bridge_nand3 wn=1.26 wp=0.84
 x4 i rn ib vdd vss bridge_nand2 wn=0.84 wp=0.84
 xoq ib q vdd vss bridge_inv wn=1.5 wp=3
 xob i qb vdd vss bridge_inv wn=1.5 wp=3
+xdum dummy dn vdd vss bridge_inv wn=1.68 wp=2.1
 .ends bridge_latch
 
 * one path: code flop, two rf switch drivers, break-before-make plate drivers, four switches
@@ -107,12 +113,12 @@ xhd vsw set vdd vdd sky130_fd_pr__pfet_01v8_hvt w=480 l=0.15 nf=48 ad=69.6 as=69
 xdc vsw vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=8
 
 * code retime: ra on ph3 for paths 1 and 2, rb for paths 3 and 4
-* rb is a latch open while ph1 is high, so it passes a code that arrives before ph1 on ph1's rise, three
-* quarters of a cycle before path 3 samples it on ph4, and holds from ph1's fall, which leaves the
-* sequencer three quarters of a cycle from its lo_clk edge as a flop on ph2 did
+* rb is a latch open while ph1 is high, so it passes a code that arrives before ph1 soon after ph1's
+* rise, three quarters of a cycle before path 3 samples it on ph4, and holds from ph1's fall, which
+* leaves the sequencer three quarters of a cycle from its lo_clk edge as a flop on ph2 did
 * path 4 samples rb on the ph1 rise that opens it and takes the old code, as path 2 does with ra
 xra code ph3 run ra rab vdd vss bridge_dff
-xrb code ph1 run rb rbb vdd vss bridge_latch
+xrb code ph1 ph2 run rb rbb vdd vss bridge_latch
 
 * path i takes its code on the rise of the next phase, right after its own phase ends
 xp1 rf a1 b1 ph1 ph2 ra set run q1 vsw vdd vss bridge_path

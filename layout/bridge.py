@@ -120,16 +120,20 @@ FLOP_GATES = [  # instance, columns, fingers (net, contact row, pad side), outpu
     ("xoq", INV2, [("ib", 0, "L")] * 2, "q", 0.75, 1.5),
     ("xob", INV2, [("i", 0, "L")] * 2, "qb", 0.75, 1.5),
 ]
-# clk enters both input gates, at x1's right and x2's left, which face each other
+INV1 = (["vss", "out"], ["vdd", "out"])
+# clk enters through two small inverters; dummy is the ph2 load of the flop that rb was
 LATCH_GATES = [
-    ("x1", NAND2, [("d", 0, "L"), ("clk", 1, "R")], "sn", 0.84, 0.84),
-    ("x2", NAND2, [("clk", 0, "L"), ("sn", 1, "L")], "rn", 0.84, 0.84),
+    ("xk1", INV1, [("clk", 0, "L")], "ck1", 0.42, 0.63),
+    ("xk2", INV1, [("ck1", 0, "L")], "ck", 0.84, 1.26),
+    ("x1", NAND2, [("d", 0, "L"), ("ck", 1, "L")], "sn", 0.84, 0.84),
+    ("x2", NAND2, [("ck", 0, "L"), ("sn", 1, "R")], "rn", 0.84, 0.84),
     ("x3", NAND3, [("run", 0, "L"), ("sn", 1, "L"), ("ib", 0, "R")], "i", 1.26, 0.84),
     ("x4", NAND2, [("i", 0, "L"), ("rn", 1, "R")], "ib", 0.84, 0.84),
     ("xoq", INV2, [("ib", 0, "L")] * 2, "q", 0.75, 1.5),
     ("xob", INV2, [("i", 0, "L")] * 2, "qb", 0.75, 1.5),
+    ("xdum", INV2, [("dummy", 0, "L")] * 2, "dn", 0.84, 1.05),
 ]
-FLOP_PINS = ("d", "clk", "run", "q", "qb")
+FLOP_PINS = ("d", "clk", "dummy", "run", "q", "qb")
 FLOP_TRACK_Y = 5.5       # first track, above the vdd rail
 
 
@@ -169,6 +173,8 @@ def flop_cell(name="bridge_dff", gate_list=FLOP_GATES):
         x += gate["width"]
     width = x + 0.3
     row_rails(cell, row, 0.0, width, 0.0)
+    # an output that nothing reads (the dummy's) keeps to its own bar
+    drops = {net: points for net, points in drops.items() if len(points) > 1}
     for k, (net, points) in enumerate(drops.items()):
         ty = FLOP_TRACK_Y + k * TRACK
         for px, py, pad in points:
@@ -181,6 +187,11 @@ def flop_cell(name="bridge_dff", gate_list=FLOP_GATES):
             via(cell, px, ty, "m2", "m3")
         xs = [p[0] for p in points]
         hwire(cell, "m3", min(xs), max(xs), ty, 0.3)
+        # vias closer than a pad and a space (sn at x2's right and x3's left) share one pad
+        xs = sorted(xs)
+        for left, right in zip(xs, xs[1:]):
+            if right - left < 1.0:
+                rect(cell, "m3", left - 0.25, ty - 0.25, right + 0.25, ty + 0.25)
     top = FLOP_TRACK_Y + (len(drops) - 1) * TRACK + 0.25
     return {"cell": cell, "width": width, "pins": pins, "vdd": row.rail, "top": top, "subcells": subcells}
 
@@ -460,7 +471,8 @@ LINE_Y = {"vsw": 6.5, "vdd": 5.5, "run": 4.5, "ra": 3.5, "set": 2.5, "ph2": 1.5,
           "rb": -2.5, "code": -3.5}
 # retime: the flop ra on ph3 for paths 1 and 2 at the right of the trunk, the latch rb on ph1 for
 # paths 3 and 4 at its left; their vss rails run under the lowest lines, with the cells hanging below
-RETIME = [(20.0, "ph3", "ra", "flop"), (-44.0, "ph1", "rb", "latch")]
+RETIME = [(20.0, "flop", {"code": "d", "ph3": "clk", "run": "run", "ra": "q"}),
+          (-44.0, "latch", {"code": "d", "ph1": "clk", "ph2": "dummy", "run": "run", "rb": "q"})]
 FLOP_RAIL_Y = -2.0
 PATHS = {  # phase, clock, x sign, y sign
     1: ("ph1", "ph2", 1, 1),
@@ -539,7 +551,7 @@ def top_cell(lib, cells, path, geometry):
     ]
 
     rail = FLOP_RAIL_Y
-    for fx, clock, out, kind in RETIME:
+    for fx, kind, nets in RETIME:
         flop = cells[kind]
         place(cell, flop["cell"], fx, rail, flip=True)
         end = fx + flop["width"]
@@ -549,7 +561,7 @@ def top_cell(lib, cells, path, geometry):
         stack(cell, end + 0.5, rail - 7.0, end + 1.5, rail - 6.0, "m1", "m4")
         rect(cell, "m1", fx - 1.5, rail - flop["vdd"] - 0.24, fx, rail - flop["vdd"] + 0.24)
         drops.append(("vdd", fx - 1.0, rail - flop["vdd"], "m1"))
-        for net, pin in (("code", "d"), (clock, "clk"), ("run", "run"), (out, "q")):
+        for net, pin in nets.items():
             for px, py in flop["pins"][pin]:
                 drops.append((net, fx + px, rail - py, "m2"))
 
@@ -559,16 +571,6 @@ def top_cell(lib, cells, path, geometry):
         # a short drop is as wide as its pads, so that no notch is left between them
         vwire(cell, "m3", x, ly, y, 0.5 if abs(ly - y) < 1.2 else 0.3)
         via(cell, x, y, layer, "m3")
-    # drops of one net closer than the metal3 spacing allows (the latch's two clk pins) are joined
-    # into one bar from over the line's vias to the nearer pin
-    for net, x, y, _ in drops:
-        for other, ox, oy, _ in drops:
-            if other == net and x < ox < x + 1.0:
-                ly = LINE_Y[net]
-                if ly > y:
-                    rect(cell, "m3", x - 0.15, max(y, oy), ox + 0.15, ly + 0.3)
-                else:
-                    rect(cell, "m3", x - 0.15, ly - 0.3, ox + 0.15, min(y, oy))
 
     # code enters on its own short line, between the two flops' inputs
     code_x = [x for net, x, _, _ in drops if net == "code"]
