@@ -197,3 +197,8 @@ The architecture was reviewed before design work by reviewers who had only the s
      - budget
      - The orthogonal bench measures each block's power in place through a 0 V source in its supply, and the datasheet's split uses it. The 0.8 mW line cannot be met by clockgen's sizing, since about 0.6 mW of it charges the bridge's phase inputs and wiring, and the drawn clockgen draws more (signoff/pending).
      - orthogonal (power_clockgen_mw, power_sequencer_mw, power_bridge_mw, power_capbank_mw, power_test_mw at every corner).
+   * - R38
+     - Path 3 sampled rb half an LO cycle after rb's ph2 edge; rb rose 185 ps before ph4 at ss_cold.
+     - minor
+     - rb is a latch open during ph1.
+     - orthogonal (code_timing, code_setup_ps).

@@ -28,6 +28,7 @@ Every whole-circuit row below simulates the drawn bridge's extraction (capacitan
 | cw_rejection | >= 10 dB | 12.48 | 11.62 | 10.61 | 12.56 | rf, extracted bridge and capbank |
 | insertion_loss | <= 4.5 dB | 2.26 | 1.84 | 2.00 | 2.52 | rf, extracted bridge and capbank |
 | orthogonal_rejection | >= 10 dB | 12.53 | 11.72 | 10.72 | 12.45 | orthogonal, extracted bridge and capbank |
+| code_timing | 0 cycles | 0 | 0 | 0 | 0 | orthogonal, extracted bridge and capbank (hand runs on 8030409) |
 | wake_up | <= 400 ns | 117.2 | 126.5 | 126.5 | 98.8 | rf, extracted bridge and capbank |
 | power | <= 8 mW | 7.30 |  |  |  | orthogonal (code B), extracted bridge and capbank |
 | powerdown_current | <= 5 uA |  |  |  | 2.44 | powerdown, extracted bridge and capbank |
@@ -62,7 +63,7 @@ The whole-circuit figures come from the same CI run, with clockgen's schematic. 
 | first plate make after a wake, drawn clockgen (ps) | >= 0 | 1471 |  | 887 | 1884 | clockgen_rf, first wake |
 | clockgen power, drawn clockgen (mW) | 0.8 | 1.84 |  | 1.61 | 2.10 | clockgen_rf |
 
-capbank's drawn plates come to 0.088 Ω (a) and 0.112 Ω (b) at tt and 0.123 and 0.157 Ω at ss_hot (layout/capbank.py), against 0.15 and 0.2 Ω. Its reset loop's time constant is about 19 ns at tt and 28.5 ns at ss_hot with the drawn switch wiring, against 20 and 25 ns, so the datasheet gives the least sleep that resets a path within 1%. With clockgen's phase gates and output inverters at two thirds of their first sizes, which took the power row from 7.49 to 7.30 mW, the whole circuit's gap at VDD/2 is below its budget at ss_hot (13.6 ps) and ff_hot (4.6 ps), and its skew is 10.6 ps at tt and 18.0 ps at ss_cold, while the model puts the overlap's cost at 0.067 dB at most (ff_hot). The design notes give the cause, the unequal phase loads in the bridge that dummy loads on ph1 and ph4 would balance. The drawn clockgen meets its locked row, and its first wake and skew meet or come near their budgets in clockgen_rf, but its gap at ff_hot is 8.6 ps. Each of its clock-gate latches now has a receiver of its own, so its first LO cycle after a wake is regular at ss_cold too (block bench on its extraction, design notes). A hand run of the whole circuit on the drawn clockgen (`signoff run signoff/olesift.toml` on the tree of 833aaca with clockgen's layout key) missed CW and orthogonal rejection at ss_hot, 9.86 and 9.82 dB against 10, with 37.7 ps of gap at the RF gates there, and read 7.88 mW for the power row, so the whole circuit keeps clockgen's schematic (signoff/pending).
+capbank's drawn plates come to 0.088 Ω (a) and 0.112 Ω (b) at tt and 0.123 and 0.157 Ω at ss_hot (layout/capbank.py), against 0.15 and 0.2 Ω. Its reset loop's time constant is about 19 ns at tt and 28.5 ns at ss_hot with the drawn switch wiring, against 20 and 25 ns, so the datasheet gives the least sleep that resets a path within 1%. With clockgen's phase gates and output inverters at two thirds of their first sizes, which took the power row from 7.49 to 7.30 mW, the whole circuit's gap at VDD/2 is below its budget at ss_hot (13.6 ps) and ff_hot (4.6 ps), and its skew is 10.6 ps at tt and 18.0 ps at ss_cold, while the model puts the overlap's cost at 0.067 dB at most (ff_hot). The design notes give the cause, the unequal phase loads in the bridge that dummy loads on ph1 and ph4 would balance. The drawn clockgen meets its locked row, and its first wake and skew meet or come near their budgets in clockgen_rf, but its gap at ff_hot is 8.6 ps. Each of its clock-gate latches now has a receiver of its own, so its first LO cycle after a wake is regular at ss_cold too (block bench on its extraction, design notes). With the drawn clockgen in the whole circuit (hand runs of `signoff sim signoff/olesift.toml rf` and `orthogonal` on the tree of 8030409 with clockgen's layout key), CW and orthogonal rejection read 10.34 and 10.37 dB at ss_cold and miss at ss_hot, 9.77 and 9.79 dB against 10, with 56.2 ps of gap at the RF gates there and no code slip at either corner, and a run on the tree of 833aaca read 7.88 mW for the power row, so the whole circuit keeps clockgen's schematic (signoff/pending).
 
 Power in place, by block, from the orthogonal bench (code B, last code period, a 0 V source in each block's supply):
 

@@ -75,9 +75,24 @@ The plot shows the rf bench at tt in the same CI run (`make rf-plot`). The filte
 
 ## Code timing
 
-The sequencer launches the next chip's code on the rise of lo_clk from a reset flip-flop that holds it inverted, through one inverter, which rises with ph3. In the bridge, retime flop ra takes it on the next rise of ph3 for paths 1 and 2, and rb on the rise of ph2 three quarters of a cycle after lo_clk for paths 3 and 4. The code flop of path i samples its retime flop on the rise of ph(i+1), right after phase i ends. The new chip starts on the rise of ph3 two LO cycles after the sequencer's edge, with paths 3 and 4 first and paths 1 and 2 in the next cycle. The sequencer's clock to code must therefore fit three quarters of an LO cycle less rb's setup (1.67 ns at 450 MHz).
+The sequencer launches the next chip's code on the rise of lo_clk, which rises with ph3, from a reset flip-flop that holds it inverted, through one inverter. In the bridge, the retime flop ra takes it on the next rise of ph3 for paths 1 and 2. The retime latch rb, open while ph1 is high, passes it for paths 3 and 4 soon after ph1 rises and holds it from the fall of ph1, three quarters of a cycle after lo_clk. The code flop of path i samples its retime output on the rise of ph(i+1), right after phase i ends: path 1 on ph2 three quarters of a cycle after ra's edge, path 2 on ra's own ph3 edge, where it keeps ra's old value, path 3 on ph4 three quarters of a cycle after rb opens, and path 4 on the ph1 rise that opens rb, where it keeps rb's old value. The new chip starts on the rise of ph3 two LO cycles after the sequencer's edge, with paths 3 and 4 first and paths 1 and 2 in the next cycle. The sequencer's clock to code must therefore fit three quarters of an LO cycle less rb's setup (1.67 ns at 450 MHz).
 
-Every bridge flop is forced to 1 while run is low, which is the sequencer's reset value of code.
+rb takes ph1 through two small inverters, so that ph1 carries 1.05 µm of its gate, and a dummy inverter puts on ph2 the 3.78 µm of gate of the flop that rb was, so that every phase line keeps the load it had when rb was a flop on ph2.
+
+The orthogonal bench reads each retime output's edges at VDD/2 against the phases at the bridge's input over its last code period: how long before the phase that takes the new code (setup) and after the phase that must keep the old one (hold). A path flop in a hand deck (300 ps clock ramp, d from the r line's driver into 100 fF) takes a rising d that leads its clock by 65 ps at ss_cold. The figures come from hand runs of `signoff sim signoff/olesift.toml orthogonal` on the extraction with clockgen's schematic (commit 8030409, schematic of clockgen, extracted bridge and capbank):
+
+| corner, fLO | rb before path 3's ph4 (ps) | rb after path 4's ph1 (ps) | ra before path 1's ph2 (ps) | ra after path 2's ph3 (ps) | code_slips |
+|---|---|---|---|---|---|
+| tt, 433.92 MHz | 951 | 552 | 1014 | 474 | 0 |
+| ss_cold, 433.92 MHz | 690 | 740 | 780 | 601 | 0 |
+| ss_cold, 450 MHz | 628 | 739 | 722 | 598 | 0 |
+| ss_hot, 433.92 MHz | 723 | 720 | 806 | 605 | 0 |
+| ff_hot, 433.92 MHz | 1113 | 452 | 1168 | 386 | 0 |
+| ff_hot, 300 MHz | 1908 | 452 | 1954 | 386 | 0 |
+
+code_slips counts the carrier cycles of the last code period in which some path's RF switch pulse serves the other plate than the filter's code asks for on the chip grid of ph3; the code_timing row holds it at 0 at every corner.
+
+Every bridge flop and rb's latch are forced to 1 while run is low, which is the sequencer's reset value of code.
 
 ## Wake-up
 
@@ -127,7 +142,7 @@ The plot gives every reading of the 24 testmode runs in the same CI run against 
 
 ## Layout
 
-The bridge is drawn by layout/bridge.py (`make layout`, plotted by `make layout-plot`). One path cell (its rf and plate switches, their drivers and keepers, and its code flop) is placed four times and mirrored about the rf trunk, so that every path sees the same wiring from rf, from its phase and to its plates. The four phase lines in the centre band are equal in length and layer, and the set inverter and both retime flops sit under them. The header and the 40 pF rail capacitor of each path sit beside its drivers. The flops are drawn from the kit's rules, so the bridge contains no kit cell. The drawn bridge has zero DRC errors in the kit's KLayout deck and in Magic, matches its schematic in LVS, and is extracted for capacitance with the fingers merged. Its drawn rf trunk, straps, vias, ground return and plate wiring come to 0.284 Ω and 0.306 Ω at typical, and are simulated as the kit's metal and via resistors.
+The bridge is drawn by layout/bridge.py (`make layout`, plotted by `make layout-plot`). One path cell (its rf and plate switches, their drivers and keepers, and its code flop) is placed four times and mirrored about the rf trunk, so that every path sees the same wiring from rf, from its phase and to its plates. The four phase lines in the centre band are equal in length and layer, and the set inverter, the retime flop ra and the retime latch rb sit under them. The header and the 40 pF rail capacitor of each path sit beside its drivers. The flops and the latch are drawn from the kit's rules, so the bridge contains no kit cell. The drawn bridge has zero DRC errors in the kit's KLayout deck and in Magic, matches its schematic in LVS, and is extracted for capacitance with the fingers merged. Its drawn rf trunk, straps, vias, ground return and plate wiring come to 0.284 Ω and 0.306 Ω at typical, and are simulated as the kit's metal and via resistors.
 
 ![bridge layout](bridge_layout.png)
 
@@ -174,4 +189,4 @@ The model's insertion loss is 0.8 to 1.0 dB below the transistors' at the corner
 
 ## Open items
 
-signoff/pending lists what is not met or not built. At this revision it holds the cells that are not yet drawn or assembled and the design review's findings that come with them, and one drawn block that the whole circuit does not use yet: clockgen's drawing meets its own row, and its first LO cycle after a wake is now regular at ss_cold too (block bench on its extraction), but with it in place the whole circuit's CW and orthogonal rejection read 9.86 and 9.82 dB at ss_hot, against the rows' 10 dB (a hand run on the tree of 833aaca), and the power row 7.88 mW against 8. The whole circuit keeps clockgen's schematic until the drawn phases' gap at the slow corners is narrowed.
+signoff/pending lists what is not met or not built. At this revision it holds the cells that are not yet drawn or assembled and the design review's findings that come with them, and one drawn block that the whole circuit does not use yet: clockgen's drawing meets its own row, and its first LO cycle after a wake is now regular at ss_cold too (block bench on its extraction), but with it in place the whole circuit's CW and orthogonal rejection read 9.77 and 9.79 dB at ss_hot, against the rows' 10 dB, and 10.34 and 10.37 dB at ss_cold, with no code slip at either corner (hand runs of the rf and orthogonal benches on the tree of 8030409), and the power row 7.88 mW against 8 (a hand run on the tree of 833aaca). The whole circuit keeps clockgen's schematic until the drawn phases' gap at the slow corners is narrowed.

@@ -471,3 +471,27 @@ A second attempt was made in hand runs after the CI run of 833aaca. The drawn cl
 | 9, 2.2 | 30.2 | 10.63 | 2.70 |
 
 The block bench gap comes from `benches/blocks/clockgen_tb.sp` on each extraction. All three sizes meet the 10 dB rows at ss_hot, so a narrower gap at the slow corners recovers the rejection. The insertion loss rose with it, while staying far inside its 4.5 dB row. The wider pmos adds power, 0.026 mW in the block bench at tt (1.285 against 1.259 mW). The next step is to run the whole configuration on one of these sizes.
+
+## Path 3's capture of rb had little setup margin
+
+rb, the six-NAND flop that retimed the code on ph2 for paths 3 and 4, left path 3 half an LO cycle (1,152 ps at 433.92 MHz, 1,111 ps at 450 MHz) before its flop samples rb on ph4, and rb's rising q takes four gates (clk to n2, i, ib and q) and the drawn r line. Hand runs on the tree of the commit that added code_slips (extracted bridge, 433.92 MHz), reading rb at VDD/2 against the phases at the bridge's input:
+
+- orthogonal bench at ss_cold with clockgen's schematic: rb rose 813 ps after ph2, 327 ps before ph4, and fell 575 ps after ph2;
+- the rf bench's deck at ss_cold with clockgen's layout key, first 100 ns: rb rose 943 ps after ph2, 185 ps before ph4, and fell 642 ps after ph2.
+
+A hand deck of bridge_dff (kit models, d from a 1.5/3 µm inverter into 100 fF, a clock with a 300 ps ramp, q and qb into 20 fF, bisected to 2 ps; not committed) takes a rising d that crosses VDD/2 at least 65 ps before the clock at ss_cold, 58 ps at ss_hot, 36 ps at tt and 27 ps at ff_hot. So the drawn clockgen at ss_cold left about 80 ps at 450 MHz over that setup, before the extraction's own loads on the path flop, and nothing in the benches read it. code_slips read 0 in each of these runs and in the orthogonal bench at tt (clockgen's schematic) and at ss_cold and ss_hot (clockgen's layout key), and the first 94 ns of the rf deck's wake above, run with the gates saved and read with the same measure for code A, had none either. The cause is the plan's budget: the hand deck that sized bridge_dff had ideal 50 ps clock edges, while the phases reach the bridge with about 240 ps from 10 to 90% at ss_cold.
+
+The first repair made rb a latch of four NAND gates open while ph1 is high, clocked straight from ph1. It passes the code, which reaches the bridge about 0.3 ns before ph1 at ss_cold, soon after ph1 rises, three quarters of a cycle before path 3's ph4, and it still closes at the end of ph1, so the sequencer keeps its three quarters of a cycle and the flow's output delay on code stands. Path 4 samples rb on the ph1 rise that opens it and keeps the old code, as path 2 does with ra. With clockgen's schematic the orthogonal bench read 0 slips and 12.75, 11.96, 10.89 and 12.63 dB at tt, ss_cold, ss_hot and ff_hot, and the skew fell to 4.9, 8.8, 5.5 and 3.6 ps. But the latch moved 3.36 µm of gate from ph2 to ph1, and with clockgen's layout key the orthogonal bench read 10.20 dB at ss_cold and 9.65 dB at ss_hot (10.42 and 9.82 before) with 21.7 and 19.6 ps of skew. It worsened a listed miss by 0.17 dB, so it was left out.
+
+The repair that was kept clocks the latch through two small inverters, so that ph1 carries 1.05 µm of gate, and adds a dummy inverter of 3.78 µm, the clock gates of the flop that rb was, on ph2, so that every phase line keeps its load. The retime output's edges against the phases, from the orthogonal bench's code_setup_rb_ps, code_hold_rb_ps, code_setup_ra_ps and code_hold_ra_ps (hand runs of `signoff sim signoff/olesift.toml orthogonal` on the extraction with clockgen's schematic, last code period):
+
+| corner, fLO | rb before path 3's ph4 (ps) | rb after the ph1 rise that path 4 keeps (ps) | ra before path 1's ph2 (ps) | ra after the ph3 rise that path 2 keeps (ps) | code_slips | orthogonal rejection (dB) |
+|---|---|---|---|---|---|---|
+| tt, 433.92 MHz | 951 | 552 | 1014 | 474 | 0 | 12.54 |
+| ss_cold, 433.92 MHz | 690 | 740 | 780 | 601 | 0 | 11.75 |
+| ss_cold, 450 MHz | 628 | 739 | 722 | 598 | 0 | 11.51 |
+| ss_hot, 433.92 MHz | 723 | 720 | 806 | 605 | 0 | 10.75 |
+| ff_hot, 433.92 MHz | 1113 | 452 | 1168 | 386 | 0 | 12.47 |
+| ff_hot, 300 MHz | 1908 | 452 | 1954 | 386 | 0 | not read |
+
+rb's rising edge now comes about 1.04 ns after ph1 at ss_cold, so path 3 has at least 628 ps over the hand deck's 65 ps of setup at 450 MHz, and every path flop keeps the old code with at least 386 ps of hold at ff_hot. At 300 MHz the bench's signal is aligned for 433.92 MHz (its en-to-ph3 delay is a fixed 6.24 ns), so that run's losses are not read. With clockgen's layout key (hand runs on the tree of 8030409) the orthogonal bench read 10.37 dB at ss_cold and 9.79 dB at ss_hot (10.42 and 9.82 before) with 0 slips, and the rf bench read 10.34 and 9.77 dB of CW rejection (9.86 at ss_hot on the tree of 833aaca). bridge_rf, capbank_rf and clockgen_rf at ss_hot read 10.48, 10.27 and 10.37 dB (10.47, 10.26 and 10.38 in the CI run of 833aaca).
