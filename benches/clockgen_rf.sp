@@ -94,7 +94,9 @@ fclock 0 clock_charge vclock 1
 cclock clock_charge 0 1n
 rclock clock_charge 0 1e15
 
-.options klu
+* the same pivot threshold as the whole-circuit benches: with klu's default the operating point at ff_hot
+* needs source stepping, and one run stopped on a time step too small at 47.8 ns
+.options klu pivrel=0.1
 .ic v(clock_charge)=0
 .meas tran p_flo param='flo'
 .meas tran p_vdd param='vdd'
