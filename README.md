@@ -21,27 +21,27 @@ Each of the four paths holds one floating 400 pF capacitor between plates a and 
 
 ## Results
 
-Every whole-circuit row below simulates the drawn bridge's extraction (capacitance, fingers merged) and the drawn capbank's extraction, each with its drawn wiring resistance on the kit's metal and via models, clockgen and the other analog blocks as hand-written transistor netlists with junction areas and estimated wire loads between the blocks, and the sequencer synthesized onto the kit's cells and simulated from their layout with its capacitance. clockgen is drawn too, but its drawing is judged only in its own configuration so far (see Open items). The worst value over the corner's runs is shown. Every figure comes from the fresh-clone CI run of 833aaca (`bash .ci/run`, which ended SIGNOFF PASS on all four configurations), and the model figures are printed by the rf bench in the same run.
+Every whole-circuit row below simulates the drawn bridge's extraction (capacitance, fingers merged) and the drawn capbank's extraction, each with its drawn wiring resistance on the kit's metal and via models, clockgen and the other analog blocks as hand-written transistor netlists with junction areas and estimated wire loads between the blocks, and the sequencer synthesized onto the kit's cells and simulated from their layout with its capacitance. clockgen is drawn too, but its drawing is judged only in its own configuration so far (see Open items). The worst value over the corner's runs is shown. Every figure comes from the fresh-clone CI run of 67ce847 (`bash .ci/run`, which ended SIGNOFF PASS on all four configurations), and the model figures are printed by the rf bench in the same run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench and source |
 |---|---|---|---|---|---|---|
-| cw_rejection | >= 10 dB | 12.48 | 11.62 | 10.61 | 12.56 | rf, extracted bridge and capbank |
-| insertion_loss | <= 4.5 dB | 2.26 | 1.84 | 2.00 | 2.52 | rf, extracted bridge and capbank |
-| orthogonal_rejection | >= 10 dB | 12.53 | 11.72 | 10.72 | 12.45 | orthogonal, extracted bridge and capbank |
-| code_timing | 0 cycles | 0 | 0 | 0 | 0 | orthogonal, extracted bridge and capbank (hand runs on 8030409) |
-| wake_up | <= 400 ns | 117.2 | 126.5 | 126.5 | 98.8 | rf, extracted bridge and capbank |
-| power | <= 8 mW | 7.30 |  |  |  | orthogonal (code B), extracted bridge and capbank |
-| powerdown_current | <= 5 uA |  |  |  | 2.44 | powerdown, extracted bridge and capbank |
-| test_reading, 6 samples | <= 15 mV | 4.14 | 3.90 | 4.02 | 4.83 | testmode, extracted bridge and capbank, mismatch |
+| cw_rejection | >= 10 dB | 12.61 | 11.73 | 10.69 | 12.70 | rf, extracted bridge and capbank |
+| insertion_loss | <= 4.5 dB | 2.24 | 1.80 | 1.98 | 2.50 | rf, extracted bridge and capbank |
+| orthogonal_rejection | >= 10 dB | 12.54 | 11.75 | 10.75 | 12.47 | orthogonal, extracted bridge and capbank |
+| code_timing | 0 cycles | 0 | 0 | 0 | 0 | orthogonal, extracted bridge and capbank |
+| wake_up | <= 400 ns | 108.0 | 126.5 | 126.5 | 98.8 | rf, extracted bridge and capbank |
+| power | <= 8 mW | 7.33 |  |  |  | orthogonal (code B), extracted bridge and capbank |
+| powerdown_current | <= 5 uA |  |  |  | 2.43 | powerdown, extracted bridge and capbank |
+| test_reading, 6 samples | <= 15 mV | 4.31 | 4.06 | 4.24 | 4.98 | testmode, extracted bridge and capbank, mismatch |
 | buffer_stability | >= 50 deg | 69.5 | 73.0 | 73.8 | 65.1 | stability, testbuf |
-| bridge cw_rejection | >= 10 dB | 12.54 |  | 10.47 | 12.50 | bridge_rf (signoff/bridge.toml), extracted bridge, ideal phases, capbank schematic |
-| capbank cw_rejection | >= 10 dB | 12.39 |  | 10.26 | 12.38 | capbank_rf (signoff/capbank.toml), extracted capbank and bridge, ideal phases |
-| clockgen cw_rejection | >= 10 dB | 12.70 |  | 10.38 | 12.89 | clockgen_rf (signoff/clockgen.toml), extracted clockgen and bridge, capbank schematic |
-| model_agreement | <= 1.5 dB | 0.33 | 0.78 | 0.01 | 0.85 | rf, the model (12.81, 10.84, 10.62 and 13.41 dB) against the transistors |
+| bridge cw_rejection | >= 10 dB | 12.55 |  | 10.48 | 12.51 | bridge_rf (signoff/bridge.toml), extracted bridge, ideal phases, capbank schematic |
+| capbank cw_rejection | >= 10 dB | 12.39 |  | 10.27 | 12.39 | capbank_rf (signoff/capbank.toml), extracted capbank and bridge, ideal phases |
+| clockgen cw_rejection | >= 10 dB | 12.88 |  | 10.37 | 12.99 | clockgen_rf (signoff/clockgen.toml), extracted clockgen and bridge, capbank schematic |
+| model_agreement | <= 1.5 dB | 0.39 | 0.91 | 0.08 | 0.74 | rf, the model (13.00, 10.81, 10.60 and 13.44 dB) against the transistors |
 | logic_bench, logic_reset | 0 | 0, 0 |  |  |  | logic, RTL in Icarus |
 | flow_setup_slack | >= 0 ns | 0.073 |  |  |  | flow, routed sequencer at ss_n40C_1v60 |
 | flow_hold_slack, flow_violations | >= 0 ns, 0 | 0.209, 0 |  |  |  | flow, routed sequencer |
-| noise_figure (stretch) | <= 6 dB | 1.20 | 0.94 | 1.06 | 1.44 | rf, model estimate |
+| noise_figure (stretch) | <= 6 dB | 1.23 | 0.96 | 1.07 | 1.46 | rf, model estimate |
 
 The stretch CW rejection of 15 dB is not reached at any corner. The noise figure is a model estimate from AC noise runs of a conducting path and of rfbias, since ngspice has no periodic noise analysis.
 
@@ -51,28 +51,29 @@ The whole-circuit figures come from the same CI run, with clockgen's schematic. 
 
 | figure | budget (tt, worst) | tt | ss_cold | ss_hot | ff_hot | run and source |
 |---|---|---|---|---|---|---|
-| gap of adjacent RF gates at VDD/2 (ps) | >= 20, >= 15 | 22.8 | 51.3 | 13.6 | 4.6 | orthogonal, whole circuit |
-| overlap of adjacent RF gates above 0.5 V (ps) | <= 10, or a cost under 0.1 dB | 22.9 | -3.4 | 39.1 | 42.2 | orthogonal, whole circuit |
-| cost of the overlap (dB) | < 0.1 | 0.0006 | 0.0000 | 0.0006 | 0.0669 | rf, the model from its block runs |
-| skew between paths at the RF gates (ps) | <= 5, <= 10 | 10.6 | 18.0 | 12.1 | 7.7 | orthogonal, whole circuit |
-| first plate make after a wake, before the RF switch (ps) | >= 0 | 2184 | 1806 | 1847 | 2312 | rf, second wake, whole circuit |
-| plate make before the RF switch in steady state (ps) | >= 100 | 671 | 333 | 346 | 865 | orthogonal, whole circuit |
-| CW rejection, whole circuit (dB) | >= 10.5 | 12.48 | 11.62 | 10.61 | 12.56 | rf, whole circuit |
-| skew, drawn clockgen (ps) | <= 5, <= 10 | 6.4 |  | 1.6 | 4.4 | clockgen_rf |
-| gap at VDD/2 and overlap above 0.5 V, drawn clockgen (ps) | >= 20 and <= 10, >= 15 and <= 10 | 38.7, 7.4 |  | 38.7, 13.5 | 8.6, 38.0 | clockgen_rf |
-| first plate make after a wake, drawn clockgen (ps) | >= 0 | 1471 |  | 887 | 1884 | clockgen_rf, first wake |
-| clockgen power, drawn clockgen (mW) | 0.8 | 1.84 |  | 1.61 | 2.10 | clockgen_rf |
+| gap of adjacent RF gates at VDD/2 (ps) | >= 20, >= 15 | 25.5 | 72.2 | 28.9 | 4.8 | orthogonal, whole circuit |
+| overlap of adjacent RF gates above 0.5 V (ps) | <= 10, or a cost under 0.1 dB | 20.1 | -22.8 | 26.2 | 42.0 | orthogonal, whole circuit |
+| cost of the overlap (dB) | < 0.1 | 0.0001 | 0.0000 | -0.0074 | 0.1014 | rf, the model from its block runs |
+| skew between paths at the RF gates (ps) | <= 5, <= 10 | 9.9 | 14.5 | 9.7 | 6.4 | orthogonal, whole circuit |
+| first plate make after a wake, before the RF switch (ps) | >= 0 | 2192 | 1817 | 1857 | 2319 | rf, second wake, whole circuit |
+| plate make before the RF switch in steady state (ps) | >= 100 | 674 | 362 | 364 | 867 | orthogonal, whole circuit |
+| CW rejection, whole circuit (dB) | >= 10.5 | 12.61 | 11.73 | 10.69 | 12.70 |
+| rb's edge before path 3's ph4, and after the ph1 that path 4 keeps (ps) | above the path flop's 65 ps of setup (ss_cold, hand deck) | 951, 552 | 690, 740 | 723, 720 | 1113, 452 | orthogonal, whole circuit | rf, whole circuit |
+| skew, drawn clockgen (ps) | <= 5, <= 10 | 4.2 |  | 6.0 | 2.9 | clockgen_rf |
+| gap at VDD/2 and overlap above 0.5 V, drawn clockgen (ps) | >= 20 and <= 10, >= 15 and <= 10 | 42.4, 3.8 |  | 57.0, -2.9 | 9.8, 36.9 | clockgen_rf |
+| first plate make after a wake, drawn clockgen (ps) | >= 0 | 1478 |  | 897 | 1891 | clockgen_rf, first wake |
+| clockgen power, drawn clockgen (mW) | 0.8 | 1.84 |  | 1.62 | 2.10 | clockgen_rf |
 
-capbank's drawn plates come to 0.088 Ω (a) and 0.112 Ω (b) at tt and 0.123 and 0.157 Ω at ss_hot (layout/capbank.py), against 0.15 and 0.2 Ω. Its reset loop's time constant is about 19 ns at tt and 28.5 ns at ss_hot with the drawn switch wiring, against 20 and 25 ns, so the datasheet gives the least sleep that resets a path within 1%. With clockgen's phase gates and output inverters at two thirds of their first sizes, which took the power row from 7.49 to 7.30 mW, the whole circuit's gap at VDD/2 is below its budget at ss_hot (13.6 ps) and ff_hot (4.6 ps), and its skew is 10.6 ps at tt and 18.0 ps at ss_cold, while the model puts the overlap's cost at 0.067 dB at most (ff_hot). The design notes give the cause, the unequal phase loads in the bridge that dummy loads on ph1 and ph4 would balance. The drawn clockgen meets its locked row, and its first wake and skew meet or come near their budgets in clockgen_rf, but its gap at ff_hot is 8.6 ps. Each of its clock-gate latches now has a receiver of its own, so its first LO cycle after a wake is regular at ss_cold too (block bench on its extraction, design notes). With the drawn clockgen in the whole circuit (hand runs of `signoff sim signoff/olesift.toml rf` and `orthogonal` on the tree of 8030409 with clockgen's layout key), CW and orthogonal rejection read 10.34 and 10.37 dB at ss_cold and miss at ss_hot, 9.77 and 9.79 dB against 10, with 56.2 ps of gap at the RF gates there and no code slip at either corner, and a run on the tree of 833aaca read 7.88 mW for the power row, so the whole circuit keeps clockgen's schematic (signoff/pending).
+capbank's drawn plates come to 0.088 Ω (a) and 0.112 Ω (b) at tt and 0.123 and 0.157 Ω at ss_hot (layout/capbank.py), against 0.15 and 0.2 Ω. Its reset loop's time constant is about 19 ns at tt and 28.5 ns at ss_hot with the drawn switch wiring, against 20 and 25 ns, so the datasheet gives the least sleep that resets a path within 1%. With clockgen's phase gates and output inverters at two thirds of their first sizes, the whole circuit's gap at VDD/2 is below its budget at ff_hot (4.8 ps), its skew is 9.9 ps at tt and 14.5 ps at ss_cold, and the model puts the overlap's cost at 0.101 dB at ff_hot, just over its 0.1 dB. The design notes give the cause of the skew, the unequal phase loads in the bridge (ph2 and ph3 clock the retime flop and the dummy load that stands for rb's former clock), which dummy loads on ph1 and ph4 would balance. rb's edges lead path 3's sample by at least 690 ps at 433.92 MHz and 628 ps at ss_cold and 450 MHz (a hand run), against about 65 ps of setup, since rb became a latch open during ph1 (design notes). The drawn clockgen meets its locked row, and its first wake and skew meet or come near their budgets in clockgen_rf, but its gap at ff_hot is 9.8 ps. Each of its clock-gate latches now has a receiver of its own, so its first LO cycle after a wake is regular at ss_cold too (block bench on its extraction, design notes). With the drawn clockgen in the whole circuit (hand runs of `signoff sim signoff/olesift.toml rf` and `orthogonal` on the tree of 8030409 with clockgen's layout key), CW and orthogonal rejection read 10.34 and 10.37 dB at ss_cold and miss at ss_hot, 9.77 and 9.79 dB against 10, with 56.2 ps of gap at the RF gates there and no code slip at either corner, and a run on the tree of 833aaca read 7.88 mW for the power row, so the whole circuit keeps clockgen's schematic (signoff/pending).
 
 Power in place, by block, from the orthogonal bench (code B, last code period, a 0 V source in each block's supply):
 
 | block | tt (mW) | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| clockgen (schematic) | 1.280 | 1.111 | 1.145 | 1.457 |
+| clockgen (schematic) | 1.286 | 1.117 | 1.151 | 1.465 |
 | sequencer | 0.222 | 0.194 | 0.198 | 0.257 |
-| bridge | 5.802 | 4.928 | 5.114 | 6.894 |
-| whole IP (the power row at tt) | 7.304 | 6.234 | 6.457 | 8.609 |
+| bridge | 5.817 | 4.940 | 5.128 | 6.920 |
+| whole IP (the power row at tt) | 7.325 | 6.251 | 6.477 | 8.642 |
 
 capbank, testmux and testbuf draw no measurable power while running. The figures at the other corners are bounded by no row.
 
@@ -152,24 +153,24 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## CPU time
 
-Simulated time and wall time of each bench in the fresh-clone CI run of 833aaca on an 8-core machine. `make signoff` runs the whole circuit with six runs at once beside the block configurations with three, one configuration after another, so that each run's wall time is close to its CPU time. No other simulation ran during it.
+Simulated time and wall time of each bench in the fresh-clone CI run of 67ce847 on an 8-core machine, read from the spans of the run folders' files. `make signoff` runs the whole circuit with six runs at once beside the block configurations with three, one configuration after another, so that each run's wall time is close to its CPU time. No other simulation ran during it.
 
 | run | simulated time | wall, each corner |
 |---|---|---|
-| rf, with the model's block runs | 850 ns matched with two wakes, then 300 ns CW | 2,251 to 2,442 s |
-| orthogonal | 400 ns code B, then 300 ns each of C and A | 1,535 to 2,075 s |
-| testmode, one sample (6 at each of 4 corners) | 2.925 µs at a 20 MHz clock | 165 to 249 s |
-| powerdown, ff_hot only | 430 ns and a DC point | 571 s |
+| rf, with the model's block runs | 850 ns matched with two wakes, then 300 ns CW | 968 to 1,036 s |
+| orthogonal | 400 ns code B, then 300 ns each of C and A | 779 to 869 s |
+| testmode, one sample (6 at each of 4 corners) | 2.925 µs at a 20 MHz clock | 55 to 129 s |
+| powerdown, ff_hot only | 430 ns and a DC point | 302 s |
 | stability | AC and DC points | 1 s |
 | logic | 10.4 µs of RTL in Icarus | 1 s |
-| flow | the stock flow and four timing views | 111 s on 2 cores |
-| bridge_rf (signoff/bridge.toml) | 500 ns matched, then 300 ns CW | 746 to 817 s |
-| capbank_rf (signoff/capbank.toml), and again in its fault | 500 ns matched, then 300 ns CW | 818 to 933 s, 554 to 612 s in the fault |
-| clockgen_rf (signoff/clockgen.toml) | 500 ns matched, then 300 ns CW | 1,023 to 1,100 s |
-| signoff/olesift.toml, whole, on six cores | every row above and three faults | 68.0 minutes (spec 3,922 s, faults 156 s) |
-| signoff/bridge.toml, on three cores | DRC, LVS, extraction, bridge_rf at three corners and its fault | checks 1,124 s, 15.9 minutes |
-| signoff/capbank.toml, on three cores | DRC, LVS, extraction of the bridge and capbank's 880 units, capbank_rf at three corners and its fault | checks 1,934 s, 28.0 minutes |
-| signoff/clockgen.toml, on three cores | DRC, LVS, extraction, clockgen_rf at three corners | checks 1,365 s, 19.4 minutes |
-| whole CI run | | 69.2 minutes, about 32,500 core-seconds (the sum of every bench, fault, DRC and extraction run's time) |
+| flow | the stock flow and four timing views | 63 s on 2 cores |
+| bridge_rf (signoff/bridge.toml) | 500 ns matched, then 300 ns CW | 216 to 244 s |
+| capbank_rf (signoff/capbank.toml), and again in its fault | 500 ns matched, then 300 ns CW | 323 to 379 s, the fault 338 s in all |
+| clockgen_rf (signoff/clockgen.toml) | 500 ns matched, then 300 ns CW | 480 to 524 s |
+| signoff/olesift.toml, whole, on six cores | every row above and three faults | spec 1,743 s, faults 88 s |
+| signoff/bridge.toml, on three cores | DRC, LVS, extraction, bridge_rf at three corners and its fault | checks 390 s |
+| signoff/capbank.toml, on three cores | DRC, LVS, extraction of the bridge and capbank's 880 units, capbank_rf at three corners and its fault | checks 910 s |
+| signoff/clockgen.toml, on three cores | DRC, LVS, extraction, clockgen_rf at three corners | checks 669 s |
+| whole CI run | | 31.2 minutes, about 14,200 core-seconds (the sum of the run folders' spans and the DRC, LVS and extraction times) |
 
-The fresh-clone CI run of 6de3b38 took 76.8 minutes, that of e48846c, whose first 20 to 25 minutes shared the machine with three hand runs, took 87.6 minutes and 36,540 core-seconds, and the run of 319d7f8, before the block configurations of capbank and clockgen, 68.4 minutes and 24,950 core-seconds. The block rows stay at 800 ns a corner with one extraction of each cell per configuration (design review R32), and no block run is longer than rf's. On 8 cores the run fits CI's 120 minutes with about 50 minutes to spare, but a 2-core machine of this speed would not finish, and at the first CI run's rates (this machine is about twice as slow, see doc/design_notes.md) the whole run would still be over the architecture's 12,500 core-seconds. rf, orthogonal, bridge_rf, capbank_rf and clockgen_rf set `minutes` to at least twice their slowest runs in this CI run.
+The fresh-clone CI run of 833aaca took 69.2 minutes and about 32,500 core-seconds, with each run about twice as long as in this one, that of 6de3b38 76.8 minutes, that of e48846c, whose first 20 to 25 minutes shared the machine with three hand runs, took 87.6 minutes and 36,540 core-seconds, and the run of 319d7f8, before the block configurations of capbank and clockgen, 68.4 minutes and 24,950 core-seconds. The block rows stay at 800 ns a corner with one extraction of each cell per configuration (design review R32), and no block run is longer than rf's. On 8 cores this run took 31 minutes of CI's 120, while the same work took 69 minutes in the run of 833aaca, so the speed of the machine varies by about two; at this run's rates the whole run is still over the architecture's 12,500 core-seconds. rf, orthogonal, bridge_rf, capbank_rf and clockgen_rf set `minutes` to at least twice their slowest runs in this CI run.

@@ -42,36 +42,37 @@ Row k at chip n is (-1)^popcount(k AND n), and the code pin is 1 for a +1 chip, 
 
 ## Performance
 
-Rows at 433.92 MHz from 50 Ω with the receiver input model, on the extracted bridge and capbank (drawn wiring resistance on the kit's metal and via models) with clockgen and every other block as transistors. Each figure is the worst of its corner's runs, all from the fresh-clone CI run of 833aaca. The model rows come from the model that the rf bench runs at each corner from its own block runs.
+Rows at 433.92 MHz from 50 Ω with the receiver input model, on the extracted bridge and capbank (drawn wiring resistance on the kit's metal and via models) with clockgen and every other block as transistors. Each figure is the worst of its corner's runs, all from the fresh-clone CI run of 67ce847. The model rows come from the model that the rf bench runs at each corner from its own block runs.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| CW rejection against code A (dB) | >= 10 | 12.48 | 11.62 | 10.61 | 12.56 |
-| insertion loss of code A (dB) | <= 4.5 | 2.26 | 1.84 | 2.00 | 2.52 |
-| rejection of code C through filter B (dB) | >= 10 | 12.53 | 11.72 | 10.72 | 12.45 |
-| enable to within 1 dB of the settled matched amplitude (ns) | <= 400 | 117.2 | 126.5 | 126.5 | 98.8 |
-| power with code B (mW) | <= 8 | 7.30 | | | |
-| power with code B, bounded by no row (mW) | | | 6.23 | 6.46 | 8.61 |
-| power-down current (µA) | <= 5 | | | | 2.44 |
-| test-mode reading against its level, 6 mismatch samples (mV) | <= 15 | 4.14 | 3.90 | 4.02 | 4.83 |
+| CW rejection against code A (dB) | >= 10 | 12.61 | 11.73 | 10.69 | 12.70 |
+| insertion loss of code A (dB) | <= 4.5 | 2.24 | 1.80 | 1.98 | 2.50 |
+| rejection of code C through filter B (dB) | >= 10 | 12.54 | 11.75 | 10.75 | 12.47 |
+| carrier cycles in which a path serves the wrong plate, filter B (cycles) | 0 | 0 | 0 | 0 | 0 |
+| enable to within 1 dB of the settled matched amplitude (ns) | <= 400 | 108.0 | 126.5 | 126.5 | 98.8 |
+| power with code B (mW) | <= 8 | 7.33 | | | |
+| power with code B, bounded by no row (mW) | | | 6.25 | 6.48 | 8.64 |
+| power-down current (µA) | <= 5 | | | | 2.43 |
+| test-mode reading against its level, 6 mismatch samples (mV) | <= 15 | 4.31 | 4.06 | 4.24 | 4.98 |
 | testbuf phase margin into the tester pin (degrees) | >= 50 | 69.5 | 73.0 | 73.8 | 65.1 |
-| CW rejection of the bridge alone, ideal phases (dB) | >= 10 | 12.54 | | 10.47 | 12.50 |
-| CW rejection with the drawn capbank alone, ideal phases (dB) | >= 10 | 12.39 | | 10.26 | 12.38 |
-| CW rejection with the drawn clockgen alone (dB) | >= 10 | 12.70 | | 10.38 | 12.89 |
-| model CW rejection (dB) | | 12.81 | 10.84 | 10.62 | 13.41 |
-| model against transistors on CW rejection (dB) | <= 1.5 | 0.33 | 0.78 | 0.01 | 0.85 |
-| model CW rejection with the low MIM value (dB) | | 12.62 | 10.66 | 10.45 | 13.41 |
-| model noise figure, estimate (dB) | <= 6 (stretch) | 1.20 | 0.94 | 1.06 | 1.44 |
+| CW rejection of the bridge alone, ideal phases (dB) | >= 10 | 12.55 | | 10.48 | 12.51 |
+| CW rejection with the drawn capbank alone, ideal phases (dB) | >= 10 | 12.39 | | 10.27 | 12.39 |
+| CW rejection with the drawn clockgen alone (dB) | >= 10 | 12.88 | | 10.37 | 12.99 |
+| model CW rejection (dB) | | 13.00 | 10.81 | 10.60 | 13.44 |
+| model against transistors on CW rejection (dB) | <= 1.5 | 0.39 | 0.91 | 0.08 | 0.74 |
+| model CW rejection with the low MIM value (dB) | | 12.80 | 10.64 | 10.44 | 13.44 |
+| model noise figure, estimate (dB) | <= 6 (stretch) | 1.23 | 0.96 | 1.07 | 1.46 |
 
-Adjacent RF gates are 22.8, 51.3, 13.6 and 4.6 ps apart at VDD/2 at tt, ss_cold, ss_hot and ff_hot, against a budget of 20 ps at tt and 15 ps elsewhere, so the budget is missed at ss_hot and ff_hot, and overlap above 0.5 V, where the RF switch starts to conduct, by 22.9, -3.4, 39.1 and 42.2 ps against the 10 ps budget. Removing the overlap from the model's measured gate conductance moves its CW rejection by at most 0.067 dB (ff_hot), since a switch with 0.5 to 1 V on its gate conducts little, so the overlap costs less than the 0.1 dB that would call for a repair. The skew between paths at the RF gates is 10.6 ps at tt against 5 ps, and 18.0, 12.1 and 7.7 ps at the other corners against 10 ps. Both moved the wrong way when clockgen's phase gates were cut to two thirds for power (the design notes give the cause and the next step). After a wake every path's plate is made 1,806 ps (ss_cold) to 2,312 ps (ff_hot) before its first RF switch turns on.
+Adjacent RF gates are 25.5, 72.2, 28.9 and 4.8 ps apart at VDD/2 at tt, ss_cold, ss_hot and ff_hot, against a budget of 20 ps at tt and 15 ps elsewhere, so the budget is missed at ff_hot, and overlap above 0.5 V, where the RF switch starts to conduct, by 20.1, -22.8, 26.2 and 42.0 ps against the 10 ps budget. Removing the overlap from the model's measured gate conductance moves its CW rejection by at most 0.101 dB (ff_hot), since a switch with 0.5 to 1 V on its gate conducts little; at ff_hot that is just over the 0.1 dB that calls for a repair, and the repair is not made yet. The skew between paths at the RF gates is 9.9 ps at tt against 5 ps, and 14.5, 9.7 and 6.4 ps at the other corners against 10 ps. Both moved the wrong way when clockgen's phase gates were cut to two thirds for power (the design notes give the cause and the next step). After a wake every path's plate is made 1,817 ps (ss_cold) to 2,319 ps (ff_hot) before its first RF switch turns on.
 
-The model's insertion loss is 0.8 to 1.0 dB below the transistors', since it does not carry the plates' parasitic capacitance. It does carry the charge that a plate switch injects at each swap (design review R23): in its bridge run the plates of every path swap twice each way with rf left open, both plates dip to about -64 mV at tt while they float, and the path's voltage v_a - v_b steps by about 0.85 mV at each swap, so that the plate facing rf always ends that much lower. Over the corners the step is 0.79 mV (ss_cold), 0.86 mV (ss_hot) and 0.98 mV (ff_hot), and the dip -63, -63 and -62 mV. The dip is about half of what it was with capbank's schematic (-107 to -118 mV), since capbank's extraction puts more capacitance from each plate to the substrate. In hand runs of the model at the four corners the steps moved its CW rejection by less than 0.001 dB. The slow corners carry the kit's high MIM value, and with the low value at ss_hot the model's CW rejection falls from 10.62 to 10.45 dB (design review R12). Capacitor mismatch costs nothing measurable: the kit's matching figure gives 10.5 ppm for a path's 220 units, and the worst of three patterns at 3 sigma moves the rejection by less than 0.0001 dB. The noise figure is a model estimate, because ngspice has no periodic noise analysis. It folds the AC noise of a conducting path and of rfbias at fLO into the shunt impedance that the model's own insertion loss implies, and it does not carry the receiver's own noise. At tt with six fixed-seed mismatch samples, bridge_rf reads 12.45 to 12.67 dB (`make bridge-mismatch`).
+The model's insertion loss is 0.8 to 1.0 dB below the transistors', since it does not carry the plates' parasitic capacitance. It does carry the charge that a plate switch injects at each swap (design review R23): in its bridge run the plates of every path swap twice each way with rf left open, both plates dip to about -64 mV at tt while they float, and the path's voltage v_a - v_b steps by about 0.85 mV at each swap, so that the plate facing rf always ends that much lower. Over the corners the step is 0.77 mV (ss_cold), 0.83 mV (ss_hot) and 0.98 mV (ff_hot), and the dip -63, -63 and -62 mV. The dip is about half of what it was with capbank's schematic (-107 to -118 mV), since capbank's extraction puts more capacitance from each plate to the substrate. In hand runs of the model at the four corners the steps moved its CW rejection by less than 0.001 dB. The slow corners carry the kit's high MIM value, and with the low value at ss_hot the model's CW rejection falls from 10.60 to 10.44 dB (design review R12). Capacitor mismatch costs nothing measurable: the kit's matching figure gives 10.5 ppm for a path's 220 units, and the worst of three patterns at 3 sigma moves the rejection by less than 0.0001 dB. The noise figure is a model estimate, because ngspice has no periodic noise analysis. It folds the AC noise of a conducting path and of rfbias at fLO into the shunt impedance that the model's own insertion loss implies, and it does not carry the receiver's own noise. At tt with six fixed-seed mismatch samples, bridge_rf reads 12.45 to 12.67 dB (`make bridge-mismatch`).
 
-The whole IP draws 7.30 mW at tt with code B, the code that swaps the plates most often, and 8.61 mW at ff_hot. Measured in place through a 0 V source in each block's supply, clockgen takes 1.28 mW at tt, the sequencer 0.22 mW and the bridge 5.80 mW. About 0.6 mW of clockgen's share charges the bridge's phase inputs and its own phase wiring, about 135 fF a phase. Charging the four RF switch gates once per LO cycle takes P = N Cg VDD² fLO = 2.40 mW at tt, from the gate capacitance of the model's block run.
+The whole IP draws 7.33 mW at tt with code B, the code that swaps the plates most often, and 8.64 mW at ff_hot. Measured in place through a 0 V source in each block's supply, clockgen takes 1.29 mW at tt, the sequencer 0.22 mW and the bridge 5.82 mW. About 0.6 mW of clockgen's share charges the bridge's phase inputs and its own phase wiring, about 135 fF a phase. Charging the four RF switch gates once per LO cycle takes P = N Cg VDD² fLO = 2.40 mW at tt, from the gate capacitance of the model's block run.
 
 ![per-chip amplitude at rf through two wakes and the CW run, tt](rf_envelopes.png)
 
-The plot shows the rf bench at tt in the same CI run (`make rf-plot`). The filter is awake from 14 to 114 ns and from 214 ns on. While it sleeps the matched signal passes at nearly the thru's level, and after the second wake it settles within 1 dB in 117.2 ns. CW falls to about a quarter of the thru's amplitude within a chip of the first wake.
+The plot shows the rf bench at tt in the same CI run (`make rf-plot`). The filter is awake from 14 to 114 ns and from 214 ns on. While it sleeps the matched signal passes at nearly the thru's level, and after the second wake it settles within 1 dB in 108.0 ns. CW falls to about a quarter of the thru's amplitude within a chip of the first wake.
 
 ## Code timing
 
@@ -138,7 +139,7 @@ The testmode bench runs this procedure and then steps rf through 191, 197, 209 a
 
 ![every test-mode reading against its level, 24 runs](testmode_readings.png)
 
-The plot gives every reading of the 24 testmode runs in the same CI run against its level (`make testmode-plot`). The worst is 4.83 mV, at ff_hot.
+The plot gives every reading of the 24 testmode runs in the same CI run against its level (`make testmode-plot`). The worst is 4.98 mV, at ff_hot.
 
 ## Layout
 
