@@ -332,7 +332,8 @@ def code_slips(gates, phases, vdd, f_lo, bits):
     grid = rises[3]
     end = min(phases["ph3"][0][-1], gates["ga1"][0][-1])
 
-    # whole cycles whose last pulse window (path 2's, a quarter period before the next ph3 rise) ends in the run
+    # whole cycles whose pulse windows all end in the run: path 2's opens a quarter period before the next ph3
+    # rise and ends a quarter after it, so half a period after that rise is a bound to spare
     whole = [n for n in range(len(grid) - 1) if grid[n + 1] + half <= end]
     if len(whole) < CHIP_CYCLES * CODE_CHIPS:
         raise MeasureError(f"the run holds {len(whole)} whole cycles on the ph3 grid, short of a code period")

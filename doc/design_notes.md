@@ -496,6 +496,11 @@ The repair that was kept clocks the latch through two small inverters, so that p
 
 rb's rising edge now comes about 1.04 ns after ph1 at ss_cold, so path 3 has at least 628 ps over the hand deck's 65 ps of setup at 450 MHz, and every path flop keeps the old code with at least 386 ps of hold at ff_hot. At 300 MHz the bench's signal is aligned for 433.92 MHz (its en-to-ph3 delay is a fixed 6.24 ns), so that run's losses are not read. With clockgen's layout key (hand runs on the tree of 8030409) the orthogonal bench read 10.37 dB at ss_cold and 9.79 dB at ss_hot (10.42 and 9.82 before) with 0 slips, and the rf bench read 10.34 and 9.77 dB of CW rejection (9.86 at ss_hot on the tree of 833aaca). bridge_rf, capbank_rf and clockgen_rf at ss_hot read 10.48, 10.27 and 10.37 dB (10.47, 10.26 and 10.38 in the CI run of 833aaca).
 
+Two faults were found while drawing rb's latch in layout/bridge.py, each caught by signoff's DRC or LVS on the bridge:
+
+- LVS found one pfet short of the schematic and ck merged with sn. x2 took ck on contact row 0 and sn on row 1 at the same (left) pad, and an internal net on row 0 rises on metal2 to its track through the row-1 pad above it. sn now enters x2 at its right pad.
+- DRC found metal3 spacing faults between two vias 0.775 µm apart on sn's track (x2's right pad and x3's left pad), whose pads left a notch of 0.275 µm. Vias of one track closer than 1 µm now share one pad. The first latch, which took clk at both of those pads, showed the same fault at the ph1 line.
+
 ## clockgen_rf stopped at ff_hot
 
 In the fresh-clone CI run of 7dbe032, clockgen_rf at ff_hot stopped at 47.8 ns with a time step too small, after its operating point had failed both gmin steppings and settled by source stepping, so signoff/clockgen.toml ended SIGNOFF FAIL while every other configuration passed. Three hand runs of the same deck in the same compatibility mode (klu's default pivot threshold, pivrel 0.1, and pivrel 0.1 with device bypass) all finished and read 12.99 dB of CW rejection within 0.003 dB; with pivrel 0.1 the operating point settles by dynamic gmin stepping. The failure did not repeat, so its cause was not found. The bench now takes the whole-circuit benches' pivot threshold (pivrel 0.1), which moved the hand run's CW rejection by 0.0007 dB.
